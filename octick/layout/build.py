@@ -1,0 +1,132 @@
+"""Render a cell's Magic Tcl, run Magic in batch in the cell's own run folder, finish the
+GDS and LEF, and move them into place only when every step has given what it should."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from . import LayoutError
+from .geometry import shapes
+from .params import ROW_H, SITE_W, load
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATES = ROOT / "layout" / "templates"
+DONE = "OCTICK LAYOUT DONE"
+USE = {"VDD": "power", "VSS": "ground"}
+
+# pSD (14/0) band over the pmos half, as the kit's cells draw it (x from -0.07 um to the
+# width + 0.07 um, y from 1.76 to 3.60 um): Magic writes pSD only around each p-diffusion,
+# and gaps under 0.31 um (pSD.b) to the pSD of an abutting cell fail the abutment check.
+PSD_LAYER = (14, 0)
+PSD_Y = (1.76, 3.60)
+PSD_OVER = 0.07
+
+
+def render(cell):
+    """The Magic Tcl of a checked cell, as text (the same input gives the same text)."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    nsites = round(cell.width / SITE_W)
+    pins = [{"name": n, "rect": p["rect"], "dir": p["dir"], "use": USE.get(n, "signal")}
+            for n, p in cell.pins.items()]
+    for rail in ("VDD", "VSS"):
+        if rail not in cell.pins:
+            raise LayoutError(f"{cell.source}: the rail {rail} has no [pins.{rail}]")
+    return env.get_template("row.tcl.j2").render(
+        name=cell.name, source=cell.source, width=round(cell.width, 3), height=ROW_H,
+        nwell_y=1.75, tap_x=[round(0.16 + SITE_W * k, 3) for k in range(nsites)],
+        shapes=shapes(cell), labels=[(n, x, y) for n, (x, y) in cell.labels.items()],
+        pins=pins)
+
+
+def magicrc():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise LayoutError("PDK_ROOT is not set: the kit's Magic set-up cannot be found")
+    rc = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        raise LayoutError(f"the kit's Magic set-up {rc} is missing")
+    return rc
+
+
+def run_magic(script, run_dir):
+    """Run Magic on script in run_dir. Magic can end a script on a Tcl error with no
+    message and exit 0, so the run counts only if its last line is the script's own."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    log = run_dir / "magic.log"
+    with open(log, "w") as f:
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+                               script.name], cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    lines = [ln for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
+    if proc.returncode != 0 or not lines or not lines[-1].startswith(DONE):
+        tail = "\n".join(lines[-15:])
+        raise LayoutError(f"Magic did not finish {script.name} (exit {proc.returncode}); "
+                          f"see {log}:\n{tail}")
+    m = [ln for ln in lines if ln.startswith("magic drc count = ")]
+    return m[-1] if m else "magic drc count = not printed"
+
+
+def lef_metal_pins(text):
+    """Keep only Metal1 in each PIN's PORT: Magic adds the GatPoly a pin is joined to,
+    and the router expects pins on Metal1, as the kit's LEF has them."""
+    out, in_pin, skip = [], False, False
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("PIN "):
+            in_pin = True
+        elif in_pin and s.startswith("LAYER "):
+            skip = s.split()[1] != "Metal1"
+            if skip:
+                continue
+        elif in_pin and s == "END":
+            skip = False
+        elif in_pin and s.startswith("END "):
+            in_pin = skip = False
+        if not skip:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def add_psd_band(gds_in, gds_out, name, width):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds_in))
+    top = ly.cell(name)
+    if top is None:
+        raise LayoutError(f"{gds_in} has no cell {name}")
+    li = ly.layer(*PSD_LAYER)
+    box = kdb.DBox(-PSD_OVER, PSD_Y[0], width + PSD_OVER, PSD_Y[1])
+    top.shapes(li).insert(box.to_itype(ly.dbu))
+    ly.write(str(gds_out))
+
+
+def build(name, root=ROOT):
+    """Build cells/NAME/NAME.toml into build/cells/NAME.mag, build/gds/NAME.gds and
+    lef/NAME.lef. Outputs are moved into place only after every step has passed."""
+    root = Path(root)
+    cell = load(root / "cells" / name / f"{name}.toml")
+    run_dir = root / "build" / "run" / "layout" / name
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    script = run_dir / f"{name}.tcl"
+    script.write_text(render(cell))
+    drc = run_magic(script, run_dir)
+    for ext in ("mag", "gds", "lef"):
+        f = run_dir / f"{name}.{ext}"
+        if not f.is_file() or f.stat().st_size == 0:
+            raise LayoutError(f"Magic wrote no {f.name} in {run_dir}")
+    add_psd_band(run_dir / f"{name}.gds", run_dir / f"{name}.final.gds", name, cell.width)
+    lef = lef_metal_pins((run_dir / f"{name}.lef").read_text())
+    (run_dir / f"{name}.final.lef").write_text(lef)
+    targets = {run_dir / f"{name}.mag": root / "build" / "cells" / f"{name}.mag",
+               run_dir / f"{name}.final.gds": root / "build" / "gds" / f"{name}.gds",
+               run_dir / f"{name}.final.lef": root / "lef" / f"{name}.lef"}
+    for src, dst in targets.items():
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(src, dst)
+    return drc

@@ -1,0 +1,185 @@
+"""Read and check a cell's generator parameters (cells/NAME/NAME.toml).
+
+Every number is in um. A file that is missing, not TOML, lacks a key, names a device or a
+kit this generator does not draw, or puts the cell width off the CoreSite grid is refused
+with a message that names the file and the key; nothing is drawn from it.
+"""
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import LayoutError
+
+KIT = "ihp-sg13g2"
+SITE_W = 0.48          # CoreSite width, um (sg13g2_stdcell LEF, SITE CoreSite)
+ROW_H = 3.78           # CoreSite height, um (same)
+GRID = 0.005           # manufacturing grid, um (sg13g2_tech.lef)
+
+# Devices the generator draws, with the diffusion and contact types of the kit's Magic
+# technology and the least gate length and width of the kit's LV devices (um).
+DEVICES = {
+    "sg13_lv_nmos": {"diff": "ndiff", "cont": "ndc", "lmin": 0.13, "wmin": 0.15},
+    "sg13_lv_pmos": {"diff": "pdiff", "cont": "pdc", "lmin": 0.13, "wmin": 0.15},
+}
+
+GATE_TOKEN = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>-?[0-9.]+)$")
+TERM_TOKEN = re.compile(
+    r"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>[0-9.]+):(?P<y1>[0-9.]+)\))?$")
+
+
+@dataclass
+class Gate:
+    net: str
+    x: float          # left edge of the gate, um
+
+
+@dataclass
+class Terminal:
+    net: str
+    contacted: bool
+    span: tuple | None = None   # (y0, y1) of the contact, um; None: the whole width
+
+
+@dataclass
+class Strip:
+    device: str
+    y: float          # lower edge of the diffusion, um
+    w: float          # transistor width, um
+    l: float          # gate length, um
+    terms: list
+    gates: list
+
+
+@dataclass
+class Cell:
+    name: str
+    width: float
+    strips: list
+    poly: list = field(default_factory=list)
+    pc: list = field(default_factory=list)
+    m1: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+    source: str = ""
+
+
+def _fail(path, msg):
+    raise LayoutError(f"{path}: {msg}")
+
+
+def _num(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, f"{key} must be a number in um, not {value!r}")
+    if abs(round(value / GRID) * GRID - value) > 1e-9:
+        _fail(path, f"{key} = {value} is off the {GRID} um grid")
+    return float(value)
+
+
+def _rect(path, key, value):
+    if not isinstance(value, list) or len(value) != 4:
+        _fail(path, f"{key} must be [x1, y1, x2, y2] in um, not {value!r}")
+    x1, y1, x2, y2 = (_num(path, key, v) for v in value)
+    if not (x1 < x2 and y1 < y2):
+        _fail(path, f"{key} = {value} is empty or inverted")
+    return (x1, y1, x2, y2)
+
+
+def _need(path, table, key, where):
+    if key not in table:
+        _fail(path, f"missing parameter '{key}' in {where}")
+    return table[key]
+
+
+def _known(path, table, keys, where):
+    extra = sorted(set(table) - set(keys))
+    if extra:
+        _fail(path, f"unknown key(s) {', '.join(extra)} in {where}")
+
+
+def _strip(path, i, t):
+    where = f"[[strip]] {i + 1}"
+    _known(path, t, ("device", "y", "w", "l", "seq"), where)
+    device = _need(path, t, "device", where)
+    if device not in DEVICES:
+        _fail(path, f"{where}: unknown device '{device}' (known: {', '.join(DEVICES)})")
+    dev = DEVICES[device]
+    y = _num(path, f"{where} y", _need(path, t, "y", where))
+    w = _num(path, f"{where} w", _need(path, t, "w", where))
+    l = _num(path, f"{where} l", t.get("l", dev["lmin"]))
+    if w < dev["wmin"] - 1e-9:
+        _fail(path, f"{where}: w = {w} um is under the least width {dev['wmin']} um of {device}")
+    if l < dev["lmin"] - 1e-9:
+        _fail(path, f"{where}: l = {l} um is under the least length {dev['lmin']} um of {device}")
+    seq = _need(path, t, "seq", where)
+    if not isinstance(seq, list) or len(seq) < 3 or len(seq) % 2 == 0:
+        _fail(path, f"{where}: seq must alternate terminal, gate, ..., terminal")
+    terms, gates = [], []
+    for k, tok in enumerate(seq):
+        if not isinstance(tok, str):
+            _fail(path, f"{where}: seq item {tok!r} is not a string")
+        if k % 2:
+            m = GATE_TOKEN.match(tok)
+            if not m:
+                _fail(path, f"{where}: '{tok}' is not a gate NET@x")
+            gates.append(Gate(m["net"], _num(path, f"{where} gate {tok}", float(m["x"]))))
+        else:
+            m = TERM_TOKEN.match(tok)
+            if not m or not (m["net"] or m["open"]):
+                _fail(path, f"{where}: '{tok}' is not a terminal NET, NET(y0:y1) or ~NET")
+            contacted = not m["open"]
+            if not contacted and k in (0, len(seq) - 1):
+                _fail(path, f"{where}: the end terminal '{tok}' must be contacted")
+            span = None
+            if m["y0"] is not None:
+                span = (_num(path, f"{where} {tok}", float(m["y0"])),
+                        _num(path, f"{where} {tok}", float(m["y1"])))
+            terms.append(Terminal(m["net"] or "", contacted, span))
+    return Strip(device, y, w, l, terms, gates)
+
+
+def load(path):
+    """Read cells/NAME/NAME.toml and return a checked Cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such parameter file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise LayoutError(f"{path}: not readable as TOML: {e}") from None
+    _known(path, data, ("kit", "cell", "width", "strip", "wiring", "pins", "labels"), "the file")
+    kit = _need(path, data, "kit", "the file")
+    if kit != KIT:
+        _fail(path, f"kit '{kit}' is not drawn by this generator (it draws {KIT})")
+    name = _need(path, data, "cell", "the file")
+    if name != path.stem:
+        _fail(path, f"cell = '{name}' differs from the file's name")
+    width = _num(path, "width", _need(path, data, "width", "the file"))
+    sites = width / SITE_W
+    if width <= 0 or abs(sites - round(sites)) > 1e-6:
+        _fail(path, f"width = {width} um is not a multiple of the {SITE_W} um CoreSite")
+    strips = [_strip(path, i, t) for i, t in enumerate(_need(path, data, "strip", "the file"))]
+    cell = Cell(name=name, width=width, strips=strips, source=str(path))
+    wiring = data.get("wiring", {})
+    _known(path, wiring, ("poly", "pc", "m1"), "[wiring]")
+    cell.poly = [_rect(path, "poly", r) for r in wiring.get("poly", [])]
+    cell.m1 = [_rect(path, "m1", r) for r in wiring.get("m1", [])]
+    for p in wiring.get("pc", []):
+        if not isinstance(p, list) or len(p) != 2:
+            _fail(path, f"pc must be [x, y] centres in um, not {p!r}")
+        cell.pc.append(tuple(_num(path, "pc", v) for v in p))
+    pins = _need(path, data, "pins", "the file")
+    for pname, pin in pins.items():
+        where = f"[pins.{pname}]"
+        _known(path, pin, ("rect", "dir"), where)
+        rect = _rect(path, where + " rect", _need(path, pin, "rect", where))
+        direction = _need(path, pin, "dir", where)
+        if direction not in ("input", "output", "inout"):
+            _fail(path, f"{where}: dir '{direction}' is not input, output or inout")
+        cell.pins[pname] = {"rect": rect, "dir": direction}
+    for lname, at in data.get("labels", {}).items():
+        if not isinstance(at, list) or len(at) != 2:
+            _fail(path, f"labels.{lname} must be [x, y] in um")
+        cell.labels[lname] = tuple(_num(path, f"labels.{lname}", v) for v in at)
+    return cell

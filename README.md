@@ -1,0 +1,75 @@
+# Octick
+
+Octick is a small library of true single-phase clock (TSPC) and timing cells for IHP
+SG13G2, drawn to abut `sg13g2_stdcell`: TSPC flip-flops and dividers, a pulse shrinker and
+a synchronisation buffer, and the block they exist for, `oc_syncgen`, the power-clock
+synchronisation generator of a four-phase adiabatic test block (the adiabatic-logic
+monograph, Sect. 4.4.1, Table 4.2). Each cell is a CDL schematic, written apart from the
+layout, and a parameter file; a Python generator renders Magic Tcl templates into its
+layout and LEF. A cell counts once it is clean in the kit's DRC and LVS, works after
+extraction, abuts, routes in a real block and is smaller than the kit's nearest cell.
+
+## Set up and run
+
+On a machine with the tools below, from the repository's root:
+
+    make          # builds every cell that exists, with its views (GDS, LEF)
+    make test     # what CI runs: builds every cell from source, runs
+                  # `signoff run signoff/central.toml` whole, then pytest
+
+`.ci/run` installs the Debian and Python packages first (`python3 -m pip install -r
+requirements.txt`), then runs `make test` and prints `signoff/pending`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending`, a row each with its reason; `make test`
+accepts PASS and OPEN and fails on anything else.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: it judges what the project builds. It is installed on the project's machines, and the project never edits it |
+| magic | the layout generator runs it in batch; signoff extracts with it |
+| ngspice | signoff's benches and, later, the characterisation |
+| klayout | the kit's DRC deck, run by signoff |
+| netgen | LVS, run by signoff |
+| python3 >= 3.11 | the generator and the tests (jinja2, pytest: `requirements.txt`) |
+| make, patch, git, rsync | make runs the build; signoff plants faults with patch in a copy listed by git; rsync copies the locked limits. `.ci/run` installs those missing |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+
+## CI time
+
+CI must end within 60 minutes on a 2-core machine, a budget of 120 core-minutes (architecture,
+Sect. 6). The figure is the wall time of `taskset -c 0,1 .ci/run`, recorded with the commit
+it ran on.
+
+| run | wall time | commit |
+|---|---|---|
+| `taskset -c 0,1 .ci/run` | not yet measured | not yet measured |
+
+## Repository layout
+
+Marked **now** where it exists or is being built in the current issue, **later** where it
+is planned.
+
+```
+README.md Makefile pyproject.toml requirements.txt .gitignore .ci/run    now
+cells/NAME/{NAME.cdl, NAME.toml}    schematic and generator parameters    now: oc_tspc_dff_1, oc_tspc_div2_1
+layout/templates/*.tcl.j2           Magic Tcl templates                   now
+octick/layout/                      the layout generator                  now
+octick/{characterise, views, block, sheets}/                              later
+benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff
+benches/char/                       characterisation decks                later
+lef/                                committed LEF, written by the generator   now
+verilog/                            Verilog models                        now (specify delays later)
+lib/                                Liberty, oc_central_CORNER.lib, oc_library_CORNER.lib   later
+docs/design-review.md               the review table                      now
+docs/datasheets/                    datasheets                            later
+block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
+signoff/central.toml, central.limits.toml (locked), pending              now
+signoff/{syncgen, library}.toml and their limits                          later
+tests/, tests/cases/, tests/faults/  pytest, its inputs, planted faults   now
+tests/fixtures/                     files from elsewhere                  later
+```
+
+Built files go to `build/` and are never committed (`make clean` removes it).
