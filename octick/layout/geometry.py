@@ -21,7 +21,8 @@ END_CONTACTED = CONT_GATE + CONT + CONT_ACT
 
 
 def _r(v):
-    return round(v, 4)
+    """Snap to the 0.005 um manufacturing grid."""
+    return round(round(v / 0.005) * 0.005, 3)
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -38,8 +39,12 @@ def strip_shapes(cell, i, s):
     for a, b in zip(xs, xs[1:]):
         if b <= a:
             raise LayoutError(f"{where}: gates must go left to right ({a} then {b})")
-    left = xs[0] - END_CONTACTED
-    right = xs[-1] + s.l + END_CONTACTED
+    gl = s.terms[0].gap if s.terms[0].gap is not None else CONT_GATE
+    gr = s.terms[-1].gap if s.terms[-1].gap is not None else CONT_GATE
+    if min(gl, gr) < CONT_GATE - 1e-9:
+        raise LayoutError(f"{where}: an end contact is under {CONT_GATE} um from its gate")
+    left = xs[0] - gl - CONT - CONT_ACT
+    right = xs[-1] + s.l + gr + CONT + CONT_ACT
     out.append(rect(dev["diff"], left, s.y, right, s.y + s.w))
     for g in s.gates:
         out.append(rect("poly", g.x, s.y - GATE_EXT, g.x + s.l, s.y + s.w + GATE_EXT))

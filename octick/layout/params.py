@@ -25,8 +25,12 @@ DEVICES = {
 }
 
 GATE_TOKEN = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>-?[0-9.]+)$")
+# A terminal: NET (contacted), ~NET (a junction of two series gates, no contact),
+# NET(y0:y1) (the contact spans y0 to y1 only), NET:g0.25 (an end contact 0.25 um from
+# its gate instead of the least 0.11 um, to make room for wiring).
 TERM_TOKEN = re.compile(
-    r"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>[0-9.]+):(?P<y1>[0-9.]+)\))?$")
+    r"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>[0-9.]+):(?P<y1>[0-9.]+)\))?"
+    r"(:g(?P<gap>[0-9.]+))?$")
 
 
 @dataclass
@@ -40,6 +44,7 @@ class Terminal:
     net: str
     contacted: bool
     span: tuple | None = None   # (y0, y1) of the contact, um; None: the whole width
+    gap: float | None = None    # end contact to its gate, um; None: the least (Cnt.f)
 
 
 @dataclass
@@ -135,7 +140,12 @@ def _strip(path, i, t):
             if m["y0"] is not None:
                 span = (_num(path, f"{where} {tok}", float(m["y0"])),
                         _num(path, f"{where} {tok}", float(m["y1"])))
-            terms.append(Terminal(m["net"] or "", contacted, span))
+            gap = None
+            if m["gap"] is not None:
+                if k not in (0, len(seq) - 1):
+                    _fail(path, f"{where}: '{tok}': only an end terminal takes :g")
+                gap = _num(path, f"{where} {tok}", float(m["gap"]))
+            terms.append(Terminal(m["net"] or "", contacted, span, gap))
     return Strip(device, y, w, l, terms, gates)
 
 
