@@ -110,6 +110,7 @@ def build(name, root=ROOT):
     lef/NAME.lef. Outputs are moved into place only after every step has passed."""
     root = Path(root)
     cell = load(root / "cells" / name / f"{name}.toml")
+    cell.source = f"cells/{name}/{name}.toml"   # named relative to the project in the Tcl
     run_dir = root / "build" / "run" / "layout" / name
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)

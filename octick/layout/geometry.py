@@ -16,8 +16,6 @@ POLY_SPACE = 0.18    # Gat.b: poly spacing
 PC_POLY = 0.07       # Cnt.d: poly enclosure of a poly contact
 RAIL_HALF = 0.22     # half the 0.44 um Metal1 rail inside the cell (kit rails)
 
-CONTACT_GAP = CONT + 2 * CONT_GATE   # least gap between two gates with a contact between
-END_CONTACTED = CONT_GATE + CONT + CONT_ACT
 
 
 def _r(v):
@@ -29,44 +27,77 @@ def rect(layer, x1, y1, x2, y2):
     return (layer, _r(x1), _r(y1), _r(x2), _r(y2))
 
 
+STEP = 0.07          # Gat.d: a wider diffusion beside a narrower gate steps out 0.07 um
+                     # from the gate, so the gate's poly end keeps its distance to it
+CONT_DIFF = CONT + 2 * CONT_ACT   # least diffusion height around a contact
+
+
 def strip_shapes(cell, i, s):
     """Diffusion, gates, contacts and their Metal1 of one strip; supply terminals are
-    strapped to their rail."""
+    strapped to their rail. A gate narrower than the strip sits on the strip's rail side
+    (nmos at the bottom, pmos at the top); a contacted terminal is as tall as its widest
+    gate and at least a contact's height, and steps down to a narrower gate STEP from it,
+    its contact a further Cnt.c beyond the step."""
     dev = DEVICES[s.device]
     where = f"{cell.source}: [[strip]] {i + 1}"
+    nmos = s.device.endswith("nmos")
+
+    def span(h):
+        """y range of a diffusion h high on the rail side of the strip."""
+        return (s.y, s.y + h) if nmos else (s.y + s.w - h, s.y + s.w)
+
     out = []
-    xs = [g.x for g in s.gates]
-    for a, b in zip(xs, xs[1:]):
-        if b <= a:
-            raise LayoutError(f"{where}: gates must go left to right ({a} then {b})")
-    gl = s.terms[0].gap if s.terms[0].gap is not None else CONT_GATE
-    gr = s.terms[-1].gap if s.terms[-1].gap is not None else CONT_GATE
-    if min(gl, gr) < CONT_GATE - 1e-9:
-        raise LayoutError(f"{where}: an end contact is under {CONT_GATE} um from its gate")
-    left = xs[0] - gl - CONT - CONT_ACT
-    right = xs[-1] + s.l + gr + CONT + CONT_ACT
-    out.append(rect(dev["diff"], left, s.y, right, s.y + s.w))
-    for g in s.gates:
-        out.append(rect("poly", g.x, s.y - GATE_EXT, g.x + s.l, s.y + s.w + GATE_EXT))
+    gates = s.gates
+    n = len(gates)
+    for a, b in zip(gates, gates[1:]):
+        if b.x <= a.x:
+            raise LayoutError(f"{where}: gates must go left to right ({a.x} then {b.x})")
     for k, t in enumerate(s.terms):
-        lo = left if k == 0 else xs[k - 1] + s.l
-        hi = right if k == len(xs) else xs[k]
-        gap = hi - lo
-        if k not in (0, len(xs)):
-            need = CONTACT_GAP if t.contacted else POLY_SPACE
-            if gap < need - 1e-9:
-                raise LayoutError(
-                    f"{where}: gap of {gap:.3f} um before gate {k + 1} is under {need:.2f} um")
+        near = [g for g in (gates[k - 1] if k > 0 else None, gates[k] if k < n else None) if g]
         if not t.contacted:
+            if len({g.w for g in near}) > 1:
+                raise LayoutError(f"{where}: series gates {near[0].net} and {near[1].net} "
+                                  "differ in width")
+            lo, hi = near[0].x + s.l, near[1].x
+            if hi - lo < POLY_SPACE - 1e-9:
+                raise LayoutError(f"{where}: gap of {hi - lo:.3f} um before gate {k + 1} "
+                                  f"is under {POLY_SPACE:.2f} um")
+            y_lo, y_hi = span(near[0].w)
+            out.append(rect(dev["diff"], lo, y_lo, hi, y_hi))
             continue
+        h = max([g.w for g in near] + [CONT_DIFF])
+        # margin from each neighbouring gate to the contact, and the diffusion's step
+        ml = mr = CONT_GATE
+        sl = sr = 0.0
+        if k > 0 and gates[k - 1].w < h - 1e-9:
+            ml, sl = STEP + CONT_ACT, STEP
+        if k < n and gates[k].w < h - 1e-9:
+            mr, sr = STEP + CONT_ACT, STEP
         if k == 0:
-            cx0 = left + CONT_ACT
-        elif k == len(xs):
-            cx0 = right - CONT_ACT - CONT
+            gap = t.gap if t.gap is not None else mr
+            if gap < mr - 1e-9:
+                raise LayoutError(f"{where}: the first contact is under {mr} um from its gate")
+            hi = gates[0].x
+            cx0 = hi - gap - CONT
+            lo = cx0 - CONT_ACT
+        elif k == n:
+            gap = t.gap if t.gap is not None else ml
+            if gap < ml - 1e-9:
+                raise LayoutError(f"{where}: the last contact is under {ml} um from its gate")
+            lo = gates[-1].x + s.l
+            cx0 = lo + gap
+            hi = cx0 + CONT + CONT_ACT
         else:
-            cx0 = lo + (gap - CONT) / 2
-        y0, y1 = t.span if t.span else (s.y + CONT_ACT, s.y + s.w - CONT_ACT)
-        if y0 < s.y + CONT_ACT - 1e-9 or y1 > s.y + s.w - CONT_ACT + 1e-9 or y1 - y0 < CONT - 1e-9:
+            lo, hi = gates[k - 1].x + s.l, gates[k].x
+            need = ml + CONT + mr
+            if hi - lo < need - 1e-9:
+                raise LayoutError(f"{where}: gap of {hi - lo:.3f} um before gate {k + 1} "
+                                  f"is under {need:.2f} um")
+            cx0 = lo + ml + (hi - lo - need) / 2
+        y_lo, y_hi = span(h)
+        out.append(rect(dev["diff"], lo + sl, y_lo, hi - sr, y_hi))
+        y0, y1 = t.span if t.span else (y_lo + CONT_ACT, y_hi - CONT_ACT)
+        if y0 < y_lo + CONT_ACT - 1e-9 or y1 > y_hi - CONT_ACT + 1e-9 or y1 - y0 < CONT - 1e-9:
             raise LayoutError(f"{where}: contact span {t.span} does not fit the diffusion")
         out.append(rect(dev["cont"], cx0, y0, cx0 + CONT, y1))
         m_lo, m_hi = y0 - M1_END, y1 + M1_END
@@ -75,6 +106,10 @@ def strip_shapes(cell, i, s):
         elif t.net == "VDD":
             m_hi = ROW_H - RAIL_HALF + 0.01
         out.append(rect("metal1", cx0, m_lo, cx0 + CONT, m_hi))
+    for g in gates:
+        g_lo, g_hi = span(g.w)
+        out.append(rect(dev["diff"], g.x - STEP, g_lo, g.x + s.l + STEP, g_hi))
+        out.append(rect("poly", g.x, g_lo - GATE_EXT, g.x + s.l, g_hi + GATE_EXT))
     return out
 
 

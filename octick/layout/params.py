@@ -24,7 +24,9 @@ DEVICES = {
     "sg13_lv_pmos": {"diff": "pdiff", "cont": "pdc", "lmin": 0.13, "wmin": 0.15},
 }
 
-GATE_TOKEN = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>-?[0-9.]+)$")
+# A gate: NET@x (x: its left edge), or NET@x:w0.2 (narrower than the strip, on the strip's
+# rail side: nmos at the bottom, pmos at the top).
+GATE_TOKEN = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>-?[0-9.]+)(:w(?P<w>[0-9.]+))?$")
 # A terminal: NET (contacted), ~NET (a junction of two series gates, no contact),
 # NET(y0:y1) (the contact spans y0 to y1 only), NET:g0.25 (an end contact 0.25 um from
 # its gate instead of the least 0.11 um, to make room for wiring).
@@ -37,6 +39,7 @@ TERM_TOKEN = re.compile(
 class Gate:
     net: str
     x: float          # left edge of the gate, um
+    w: float          # transistor width, um
 
 
 @dataclass
@@ -130,7 +133,10 @@ def _strip(path, i, t):
             m = GATE_TOKEN.match(tok)
             if not m:
                 _fail(path, f"{where}: '{tok}' is not a gate NET@x")
-            gates.append(Gate(m["net"], _num(path, f"{where} gate {tok}", float(m["x"]))))
+            gw = w if m["w"] is None else _num(path, f"{where} gate {tok}", float(m["w"]))
+            if gw < dev["wmin"] - 1e-9 or gw > w + 1e-9:
+                _fail(path, f"{where}: gate '{tok}' width is not between {dev['wmin']} and w = {w} um")
+            gates.append(Gate(m["net"], _num(path, f"{where} gate {tok}", float(m["x"])), gw))
         else:
             m = TERM_TOKEN.match(tok)
             if not m or not (m["net"] or m["open"]):
