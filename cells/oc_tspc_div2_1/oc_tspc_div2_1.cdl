@@ -1,13 +1,13 @@
-* oc_tspc_div2_1: divide-by-two, Q toggles on each rising CLK, no reset (start state from
-* signoff's start = QB). Hand-written schematic (not generated, not extracted).
+* oc_tspc_div2_1: divide-by-two, Q toggles on each rising CLK, no reset (signoff starts it
+* from QB = vdd). Hand-written schematic (not generated, not extracted).
 * It is oc_tspc_dff_1 with the n-latch output QB fed back as D: p-latch (PL), precharged
-* n-stage (X), n-latch (QB) with X on top of the series nmos, static output inverter QB -> Q.
-* Sizes are oc_tspc_dff_1's, all L = 0.13 um, so both cells share one layout template; see
-* that file for the glitch reasoning. Speed run (schematic, plain ngspice, kit corner
-* libraries, CLK from a kit sg13g2_inv_1, Q loaded by a kit sg13g2_dfrbpq_1 CLK pin,
-* 32 cycles counted): divides with 0 wrong edges at 0.4 / 1.2 / 4 GHz at tt, ss and ff,
-* and at 4.5 GHz at ss; at 5 GHz the ss corner fails (QB no longer swings full rail).
-* Larger devices (all stages 0.42 um) did not raise the ss limit above 4.5 GHz.
+* n-stage (X), n-latch (QB, X's nmos at QB and CLK's at VSS), static output inverter QB -> Q.
+* Sizes are oc_tspc_dff_1's (all L = 0.13 um), so both cells share one layout plan; see that
+* file for why. Runs that showed it: signoff sim signoff/central.toml div2_400 --schematic
+* gives 0 wrong edges at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; the same deck
+* at other clocks (plain ngspice, /tmp) divides at every frequency of 0.4, 0.8, 1.2, 2, 3, 4,
+* 5 GHz at tt and ff and up to 4 GHz at ss (4.5 GHz passes, 5 GHz fails: QB no longer swings
+* full rail). Wider devices (0.42 um in all stages) did not divide at 5 GHz at ss either.
 .SUBCKT oc_tspc_div2_1 CLK Q VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
 MP0 n1 QB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1

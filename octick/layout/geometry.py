@@ -121,19 +121,6 @@ def pc_shapes(x, y):
             rect("metal1", x - h - M1_END, y - h - M1_END, x + h + M1_END, y + h + M1_END)]
 
 
-VIA1 = 0.20          # Magic draws via1 as V1.a (0.19 um) with M2.c (0.005 um) a side
-VIA1_M_END = 0.05    # V1.c1 and M2.c1: Metal1 and Metal2 end-cap enclosure of Via1
-
-
-def via1_shapes(x, y):
-    """A Via1 centred on (x, y) with Metal1 and Metal2 pads that close it on every side."""
-    h = VIA1 / 2
-    e = h + VIA1_M_END
-    return [rect("metal1", x - e, y - e, x + e, y + e),
-            rect("metal2", x - e, y - e, x + e, y + e),
-            rect("via1", x - h, y - h, x + h, y + h)]
-
-
 def shapes(cell):
     """All rectangles of a cell but its row (rails, taps, well), in paint order:
     diffusion and gates first, so that Magic makes transistors, then contacts and metal."""
@@ -144,11 +131,7 @@ def shapes(cell):
     for x, y in cell.pc:
         out += pc_shapes(x, y)
     out += [rect("metal1", *r) for r in cell.m1]
-    for x, y in cell.via1:
-        out += via1_shapes(x, y)
-    out += [rect("metal2", *r) for r in cell.m2]
-    order = {"ndiff": 0, "pdiff": 0, "poly": 1, "ndc": 2, "pdc": 2, "pc": 2, "metal1": 3,
-             "metal2": 4, "via1": 5}
+    order = {"ndiff": 0, "pdiff": 0, "poly": 1, "ndc": 2, "pdc": 2, "pc": 2, "metal1": 3}
     for layer, x1, y1, x2, y2 in out:
         if x1 < -0.3 or x2 > cell.width + 0.3 or y1 < -0.3 or y2 > ROW_H + 0.3:
             raise LayoutError(f"{cell.source}: a {layer} shape lies outside the cell")

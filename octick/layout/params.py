@@ -68,8 +68,6 @@ class Cell:
     poly: list = field(default_factory=list)
     pc: list = field(default_factory=list)
     m1: list = field(default_factory=list)
-    via1: list = field(default_factory=list)
-    m2: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     labels: dict = field(default_factory=dict)
     source: str = ""
@@ -180,15 +178,13 @@ def load(path):
     strips = [_strip(path, i, t) for i, t in enumerate(_need(path, data, "strip", "the file"))]
     cell = Cell(name=name, width=width, strips=strips, source=str(path))
     wiring = data.get("wiring", {})
-    _known(path, wiring, ("poly", "pc", "m1", "via1", "m2"), "[wiring]")
+    _known(path, wiring, ("poly", "pc", "m1"), "[wiring]")
     cell.poly = [_rect(path, "poly", r) for r in wiring.get("poly", [])]
     cell.m1 = [_rect(path, "m1", r) for r in wiring.get("m1", [])]
-    cell.m2 = [_rect(path, "m2", r) for r in wiring.get("m2", [])]
-    for key in ("pc", "via1"):
-        for p in wiring.get(key, []):
-            if not isinstance(p, list) or len(p) != 2:
-                _fail(path, f"{key} must be [x, y] centres in um, not {p!r}")
-            getattr(cell, key).append(tuple(_num(path, key, v) for v in p))
+    for p in wiring.get("pc", []):
+        if not isinstance(p, list) or len(p) != 2:
+            _fail(path, f"pc must be [x, y] centres in um, not {p!r}")
+        cell.pc.append(tuple(_num(path, "pc", v) for v in p))
     pins = _need(path, data, "pins", "the file")
     for pname, pin in pins.items():
         where = f"[pins.{pname}]"
