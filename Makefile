@@ -31,15 +31,16 @@ gds: $(GDS)
 lef: $(LEFS)
 
 # One generator run writes build/gds/NAME.gds, build/cells/NAME.mag and
-# lef/NAME.lef; it exits non-zero on any error.
+# build/lef/NAME.lef; it exits non-zero on any error.
 build/gds/%.gds: cells/$$*/$$*.toml cells/$$*/$$*.cdl $(TEMPLATES) $(GENERATOR)
 	$(PYTHON) -m octick.layout $*
 
-# The LEF comes from the same run as the GDS; this rule only checks that the
-# run left it.
+# The committed LEF (lef/NAME.lef) is a copy of the built one. `make test` does not
+# refresh it: signoff's rebuilt check holds the committed copy to the one just built,
+# so a layout change committed without its LEF fails CI.
 lef/%.lef: build/gds/%.gds
-	@test -s $@ || { echo "make: $< was built but $@ is missing" >&2; exit 1; }
-	@touch $@
+	@test -s build/lef/$*.lef || { echo "make: $< was built but build/lef/$*.lef is missing" >&2; exit 1; }
+	cp build/lef/$*.lef $@
 
 # Flat extracted netlists of the central cells (build/extracted/NAME.spice),
 # for characterisation and for looking at; `signoff run` extracts on its own.
@@ -48,7 +49,7 @@ extract: gds
 
 # signoff exits 0 for PASS and OPEN and 1 for FAIL; its last line is checked
 # as well, so that nothing but PASS or OPEN ever passes here.
-signoff: gds lef
+signoff: gds
 	@mkdir -p $(dir $(SIGNOFF_LOG))
 	signoff run signoff/central.toml 2>&1 | tee $(SIGNOFF_LOG)
 	@last=$$(tail -n 1 $(SIGNOFF_LOG) | tr -d '\r'); \
@@ -62,7 +63,7 @@ pytest:
 
 # In this order, stopping at the first failure, whatever -j says.
 test:
-	$(MAKE) gds lef
+	$(MAKE) gds
 	$(MAKE) signoff
 	$(MAKE) pytest
 

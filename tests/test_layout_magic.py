@@ -19,8 +19,8 @@ def test_tcl_error_is_a_failure(tmp_path):
 def test_build_writes_every_view(case_project):
     note = build("oc_case_inv", root=case_project)
     assert note.startswith("magic drc count = ")
-    for out in ("build/gds/oc_case_inv.gds", "build/cells/oc_case_inv.mag", "lef/oc_case_inv.lef"):
+    for out in ("build/gds/oc_case_inv.gds", "build/cells/oc_case_inv.mag", "build/lef/oc_case_inv.lef"):
         assert (case_project / out).stat().st_size > 0, out
-    lef = (case_project / "lef/oc_case_inv.lef").read_text()
+    lef = (case_project / "build/lef/oc_case_inv.lef").read_text()
     pin_a = lef[lef.index("PIN A"):lef.index("END A")]
     assert "LAYER Metal1" in pin_a and "GatPoly" not in pin_a

@@ -22,7 +22,7 @@ def refused(project, pattern):
     """The build fails with a message matching pattern and leaves no output behind."""
     with pytest.raises(LayoutError, match=pattern):
         build("oc_case_inv", root=project)
-    for out in ("build/gds/oc_case_inv.gds", "build/cells/oc_case_inv.mag", "lef/oc_case_inv.lef"):
+    for out in ("build/gds/oc_case_inv.gds", "build/cells/oc_case_inv.mag", "build/lef/oc_case_inv.lef"):
         assert not (project / out).exists(), out
 
 

@@ -1,4 +1,4 @@
-"""python3 -m octick.layout NAME [NAME ...]: build each cell's .mag, GDS and LEF."""
+"""python3 -m octick.layout NAME [NAME ...]: build each cell's .mag, GDS and LEF in build/."""
 import sys
 
 from . import LayoutError

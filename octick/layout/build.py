@@ -107,7 +107,9 @@ def add_psd_band(gds_in, gds_out, name, width):
 
 def build(name, root=ROOT):
     """Build cells/NAME/NAME.toml into build/cells/NAME.mag, build/gds/NAME.gds and
-    lef/NAME.lef. Outputs are moved into place only after every step has passed."""
+    build/lef/NAME.lef. Outputs are moved into place only after every step has passed.
+    The committed lef/NAME.lef is a copy (make lef) that signoff's rebuilt check holds to
+    the one built here."""
     root = Path(root)
     cell = load(root / "cells" / name / f"{name}.toml")
     cell.source = f"cells/{name}/{name}.toml"   # named relative to the project in the Tcl
@@ -126,7 +128,7 @@ def build(name, root=ROOT):
     (run_dir / f"{name}.final.lef").write_text(lef)
     targets = {run_dir / f"{name}.mag": root / "build" / "cells" / f"{name}.mag",
                run_dir / f"{name}.final.gds": root / "build" / "gds" / f"{name}.gds",
-               run_dir / f"{name}.final.lef": root / "lef" / f"{name}.lef"}
+               run_dir / f"{name}.final.lef": root / "build" / "lef" / f"{name}.lef"}
     for src, dst in targets.items():
         dst.parent.mkdir(parents=True, exist_ok=True)
         os.replace(src, dst)

@@ -40,9 +40,17 @@ paint nwell
 
 # Devices and wiring, in paint order: diffusion, poly (a gate where it crosses
 # diffusion), contacts, Metal1.
-box 0.36um 0.5um 1.17um 1.1um
+box 0.36um 0.5um 0.7um 1.1um
 paint ndiff
-box 0.36um 2.1um 1.17um 3.1um
+box 0.83um 0.5um 1.17um 1.1um
+paint ndiff
+box 0.63um 0.5um 0.9um 1.1um
+paint ndiff
+box 0.36um 2.1um 0.7um 3.1um
+paint pdiff
+box 0.83um 2.1um 1.17um 3.1um
+paint pdiff
+box 0.63um 2.1um 0.9um 3.1um
 paint pdiff
 box 0.7um 0.32um 0.83um 1.28um
 paint poly
