@@ -31,9 +31,9 @@ accepts PASS and OPEN and fails on anything else.
 | `signoff` | the project's sign-off: it judges what the project builds. It is installed on the project's machines, and the project never edits it |
 | magic | the layout generator runs it in batch; signoff extracts with it |
 | ngspice | signoff's benches and, later, the characterisation |
-| klayout | the kit's DRC deck, run by signoff |
+| klayout | the kit's DRC deck, run by signoff; its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
-| python3 >= 3.11 | the generator and the tests (jinja2, pytest: `requirements.txt`) |
+| python3 >= 3.11 | the generator and the tests (jinja2, pytest: `requirements.txt`; klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build; signoff plants faults with patch in a copy listed by git; rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
