@@ -109,3 +109,10 @@ def test_missing_rail_pin(case_project):
     end = text.index("[pins.VSS]")
     case_toml(case_project).write_text(text[:start] + text[end:])
     refused(case_project, "rail VDD")
+
+
+@pytest.mark.parametrize("gate_w", ["0.145", "0.605"])
+def test_gate_width_outside_the_device_and_strip(case_project, gate_w):
+    # just under the device's least width 0.15 um, and just over the strip's 0.60 um
+    edit(case_project, 'seq = ["VSS", "A@0.70", "Y"]', f'seq = ["VSS", "A@0.70:w{gate_w}", "Y"]')
+    refused(case_project, "width is not between 0.15 and w = 0.6")
