@@ -1,59 +1,99 @@
 div2_400: oc_tspc_div2_1 at 400 MHz, wrong output edges in 32 clock cycles
 * Clock: an ideal 400 MHz source (50 ps edges) drives a kit sg13g2_inv_1, whose output is
 * the divider's CLK. Q is loaded by a kit sg13g2_dfrbpq_1's CLK pin. The divider has no reset:
-* it runs 6 cycles to settle from whatever state ngspice's operating point gives, then
-* Q's crossings of VDD/2 are counted over a window of exactly 32 clock periods. The window
-* starts and ends in the middle of CLK's low phase (0.625 ns before a rising CLK edge), where a
-* working divider's Q is settled, so its count is state-independent: 16 rising and 16 falling.
-* errors = |rises - 16| + |falls - 16| counts missing and extra edges alike (a runt that
-* crosses VDD/2 and comes back is two extra edges; one that stays short of VDD/2 is none).
-* The counters are XSPICE digital toggle flip-flops behind an adc_bridge with its threshold
-* at VDD/2, held at zero until the window opens and read at its end: exact counts, no
-* analog integration. Each count is 8 bits (0..255), so a chattering Q still reads as errors.
-* A failed measure voids the run: errors rests on both counts.
+* it runs 6 cycles to settle from whatever state ngspice's operating point gives, then 32
+* clock cycles are judged. Each cycle runs from the middle of CLK's low phase (0.625 ns
+* before a rising CLK edge, where a working divider's Q is settled) to the next such point,
+* and a working divider crosses VDD/2 exactly once in each.
+* errors = the sum over the 32 cycles of |crossings in the cycle - 1|: a missing toggle is
+* one, an extra edge one, a runt that crosses VDD/2 and comes back two, a Q that stays put
+* 32. It is computed as crossings - 32 + 2 * silent, where crossings counts every crossing
+* of VDD/2 in the 32 cycles and silent the cycles with none (a cycle with c crossings adds
+* c - 1 to crossings - 32, and a silent one adds -1 + 2). So a missing edge is never offset
+* by an extra one elsewhere.
+* The counters are XSPICE digital ripple counters behind an adc_bridge with its threshold
+* at VDD/2: exact counts, no analog integration. The crossing counter has 13 bits (8191):
+* Q cannot cross VDD/2 once every 10 ps, the bench's largest time step, for 80 ns (8000
+* crossings), so it cannot wrap. FIND ... AT reads a counter at any time, so no measure
+* of this deck can fail while the run reaches its end.
 .param vdd=1.2
 .param per=2.5n t0=0.5n tedge=50p
+* ws: the first cycle's start, 0.625 ns before the 7th rising CLK edge; we = ws + 32 * per
 .param ws=14.8750n we=94.8750n
 VDD vdd 0 {vdd}
 VIN clkin 0 PULSE({vdd} 0 {t0} {tedge} {tedge} {per/2-tedge} {per})
 XINV clk clkin vdd 0 sg13g2_inv_1
 XDUT clk q vdd 0 oc_tspc_div2_1
 XLOAD lq q vdd vdd vdd 0 sg13g2_dfrbpq_1
-* window: counters held in reset until ws
-VWIN win 0 PWL(0 {vdd} {ws-1e-11} {vdd} {ws} 0)
-AADC [q win] [dq dwin] adc_half
+
 .model adc_half adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-AINV dq dqn dinv
+.model dbuf5 d_buffer(rise_delay=5p fall_delay=5p)
+.model dxor d_xor(rise_delay=1p fall_delay=1p)
+.model dand d_and(rise_delay=1p fall_delay=1p)
 .model dinv d_inverter(rise_delay=1p fall_delay=1p)
-AONE one dhigh
-.model dhigh d_pullup
+.model dflag d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model dtff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model dac01 dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
-* ripple counter of Q's rising crossings: bit 0 toggles on each, bit i on bit i-1 falling
-AR0 one dq null dwin r0 r0n dtff
-AR1 one r0n null dwin r1 r1n dtff
-AR2 one r1n null dwin r2 r2n dtff
-AR3 one r2n null dwin r3 r3n dtff
-AR4 one r3n null dwin r4 r4n dtff
-AR5 one r4n null dwin r5 r5n dtff
-AR6 one r5n null dwin r6 r6n dtff
-AR7 one r6n null dwin r7 r7n dtff
-ARDAC [r0 r1 r2 r3 r4 r5 r6 r7] [vr0 vr1 vr2 vr3 vr4 vr5 vr6 vr7] dac01
-BRSUM nrise 0 V = 1*v(vr0)+2*v(vr1)+4*v(vr2)+8*v(vr3)+16*v(vr4)+32*v(vr5)+64*v(vr6)+128*v(vr7)
-* ripple counter of Q's falling crossings: bit 0 toggles on each, bit i on bit i-1 falling
-AF0 one dqn null dwin f0 f0n dtff
-AF1 one f0n null dwin f1 f1n dtff
-AF2 one f1n null dwin f2 f2n dtff
-AF3 one f2n null dwin f3 f3n dtff
-AF4 one f3n null dwin f4 f4n dtff
-AF5 one f4n null dwin f5 f5n dtff
-AF6 one f5n null dwin f6 f6n dtff
-AF7 one f6n null dwin f7 f7n dtff
-AFDAC [f0 f1 f2 f3 f4 f5 f6 f7] [vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7] dac01
-BFSUM nfall 0 V = 1*v(vf0)+2*v(vf1)+4*v(vf2)+8*v(vf3)+16*v(vf4)+32*v(vf5)+64*v(vf6)+128*v(vf7)
-* TMAX 10 ps throughout: the clock switches all the time
+AZERO zero dlow
+.model dlow d_pulldown
+AONE one dhigh
+.model dhigh d_pullup
+
+* Timing, all digital behind the adc_bridge:
+*   bnd: a 50 ps pulse at each cycle boundary, ws + k * per: a silent cycle is counted here;
+*   clr: 100 ps later, clears the crossing flag for the next cycle;
+*   ccnt: the crossing counter, held in reset until ws + 100 ps (the first clr), and fed
+*         only while win is high, up to we (the last boundary);
+*   zcnt: the silent-cycle counter, held in reset until ws + 60 ps, after the first bnd
+*         (which ends no judged cycle).
+VBND bnda 0 PULSE(0 {vdd} {ws} 1p 1p 48p {per})
+VCLR clra 0 PULSE(0 {vdd} {ws+100p} 1p 1p 48p {per})
+VCRST crsta 0 PWL(0 {vdd} {ws+100p-1p} {vdd} {ws+100p} 0)
+VZRST zrsta 0 PWL(0 {vdd} {ws+60p-1p} {vdd} {ws+60p} 0)
+VWIN wina 0 PWL(0 {vdd} {we} {vdd} {we+1p} 0)
+AADC [q bnda clra crsta zrsta wina] [dq bnd clr crst zrst win] adc_half
+
+* One 5 ps pulse on edge for every crossing of VDD/2, rising or falling.
+AQD dq dqd dbuf5
+AEDGE [dq dqd] edge dxor
+* flag: set by any crossing, cleared at clr; a silent cycle is bnd while flag is low.
+AFLAG zero clr edge null flag flagn dflag
+ASIL [bnd flagn] sil dand
+
+* crossings: 13-bit ripple counter of edge pulses up to we; bit i toggles on bit i-1 falling.
+AEW [edge win] edgew dand
+AC0 one edgew null crst c0 c0n dtff
+AC1 one c0n null crst c1 c1n dtff
+AC2 one c1n null crst c2 c2n dtff
+AC3 one c2n null crst c3 c3n dtff
+AC4 one c3n null crst c4 c4n dtff
+AC5 one c4n null crst c5 c5n dtff
+AC6 one c5n null crst c6 c6n dtff
+AC7 one c6n null crst c7 c7n dtff
+AC8 one c7n null crst c8 c8n dtff
+AC9 one c8n null crst c9 c9n dtff
+AC10 one c9n null crst c10 c10n dtff
+AC11 one c10n null crst c11 c11n dtff
+AC12 one c11n null crst c12 c12n dtff
+ACDAC [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12] [vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12] dac01
+BCSUM ncross 0 V = v(vc0) + 2*v(vc1) + 4*v(vc2) + 8*v(vc3) + 16*v(vc4) + 32*v(vc5)
++ + 64*v(vc6) + 128*v(vc7) + 256*v(vc8) + 512*v(vc9) + 1024*v(vc10) + 2048*v(vc11)
++ + 4096*v(vc12)
+
+* silent: 6-bit ripple counter of silent cycles (at most 32).
+AZ0 one sil null zrst z0 z0n dtff
+AZ1 one z0n null zrst z1 z1n dtff
+AZ2 one z1n null zrst z2 z2n dtff
+AZ3 one z2n null zrst z3 z3n dtff
+AZ4 one z3n null zrst z4 z4n dtff
+AZ5 one z4n null zrst z5 z5n dtff
+AZDAC [z0 z1 z2 z3 z4 z5] [vz0 vz1 vz2 vz3 vz4 vz5] dac01
+BZSUM nsilent 0 V = v(vz0) + 2*v(vz1) + 4*v(vz2) + 8*v(vz3) + 16*v(vz4) + 32*v(vz5)
+
+* TMAX 10 ps throughout: the clock switches all the time. The counters are read 0.5 ns
+* after the last boundary, once its count has rippled through.
 .tran 1p 96.1250n 0 10p
-.meas tran rises FIND v(nrise) AT={we}
-.meas tran falls FIND v(nfall) AT={we}
-.meas tran errors param='abs(rises-16)+abs(falls-16)'
+.meas tran crossings FIND v(ncross) AT={we+0.5n}
+.meas tran silent FIND v(nsilent) AT={we+0.5n}
+.meas tran errors param='crossings-32+2*silent'
 .end

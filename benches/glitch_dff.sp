@@ -15,8 +15,9 @@ glitch_dff: largest excursion of oc_tspc_dff_1's held Q from its rail, 16 edges 
 *   16 edges; cycles 12..15 with D steady at 1, cycles 16..19 with D dropped to 0 in the
 *   same way.
 * Each window's excursion is |Q - rail| at its worst (above or below the rail); volts is the
-* largest over both copies and both windows. Every figure rests on the MAX/MIN measures, so
-* a measure that finds nothing voids the run. A flip-flop that fails to capture shows as an
+* largest over both copies and both windows. Both windows end before the run does (50.35
+* against 50.55 ns): ngspice 45 reads a MAX or MIN whose window lies past the end as 0, not
+* as a failed measure. A flip-flop that fails to capture shows as an
 * excursion near VDD.
 .param vdd=1.2
 VDD vdd 0 {vdd}

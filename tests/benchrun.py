@@ -1,9 +1,10 @@
 """Run a bench deck of benches/ in ngspice with a stand-in for its Octick cell, and read
 the `name = value` lines it prints.
 
-The deck is laid out as signoff lays it out (signoff/spice.py, bench.py): the kit's models,
-the temperature and `.param vdd` first, then the deck's own lines, then `.param vdd` again,
-since the last .param wins. The deck's text is used as committed; nothing in it is replaced.
+The deck is laid out as signoff lays out a bench run: the kit's models, temperature, seed and
+`.param vdd` first, the cells, the deck's own lines, then `.param vdd` again, so that the
+corner's vdd wins over the deck's own `.param vdd=1.2` (the last .param wins). The deck's
+text is used as committed; nothing in it is replaced.
 """
 import os
 import re
@@ -18,15 +19,19 @@ MOS_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-# Count limit: ngspice pauses the transient after this many time points (`stop after`),
-# and a paused run is refused below. The decks need about 5 600 (glitch_dff, 50.55 ns) and
-# 10 700 (div2_400, 96.125 ns) at their 10 ps TMAX, so 40 000 stops only a run gone wrong.
+# Count limit: ngspice pauses the transient after this many accepted time points (`stop
+# after`), and the pause voids the run. With the stand-ins the decks take 5 645 (glitch_dff,
+# 50.55 ns) and 10 664 (div2_400, 96.125 ns) at their 10 ps TMAX (ngspice's `.option acct`),
+# so 40 000 stops only a run gone wrong.
 MAX_POINTS = 40000
-# Crash guard only: a run takes about 8 s.
+# Crash guard only, not a limit on the simulation: a run takes 6 to 10 s.
 GUARD_S = 300
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed\b|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", re.I | re.M)
+# ngspice 45 gives a MAX or MIN whose window lies past the run's end as 0 `at= 0`, not as
+# failed; no window of these decks holds t = 0, so such a line means the measure found nothing.
+_AT_ZERO = re.compile(rf"^\s*(\w+)\s*=\s*{NUMBER}\s+at\s*=\s*[-+]?0*\.?0*(?:e[-+]?\d+)?\s*$", re.I | re.M)
 _ERROR = re.compile(r"^\s*(error|fatal)\b|aborted|interrupted|pause requested|timestep too small"
                     r"|undefined parameter|no such vector|unable to open|can't evaluate"
                     r"|too (few|many) parameters|no simulations run", re.I | re.M)
@@ -36,13 +41,20 @@ class DeckError(Exception):
     """The run is void: ngspice failed, a measure found nothing, or a figure is unreadable."""
 
 
+def _refuse_errors(text):
+    if bad := _ERROR.search(text):
+        line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n")[0]
+        raise DeckError(f"ngspice: {line.strip()}")
+
+
 def figures(text, names):
     """{name: float} for each of names, from ngspice's output. Raises DeckError on any
     error line, any failed measure, a name never printed or a value that is no number."""
-    if bad := _ERROR.search(text):
-        raise DeckError(f"ngspice: {bad.string[bad.start():].splitlines()[0].strip()}")
+    _refuse_errors(text)
     if failed := _FAILED.search(text):
         raise DeckError(f"the measure {failed[1] or failed[2]} failed")
+    if empty := _AT_ZERO.search(text):
+        raise DeckError(f"the measure {empty[1]} found nothing (read at t = 0)")
     found = {}
     for name in names:
         lines = re.findall(rf"(?im)^\s*{name}\s*=(.*)$", text)
@@ -64,11 +76,13 @@ def deck(bench, standin, vdd=1.2, temp=25, max_points=MAX_POINTS):
     """The runnable deck: the bench's committed text around the kit, the stand-in and the
     corner's vdd, as signoff builds it."""
     lines = (ROOT / "benches" / bench).read_text().rstrip("\n").split("\n")
-    assert lines[-1].strip().lower() == ".end", f"{bench} does not end with .end"
+    if lines[-1].strip().lower() != ".end":
+        raise DeckError(f"benches/{bench} does not end with .end")
     return "\n".join([
         lines[0],
         f".lib {kit(MOS_LIB)} mos_tt",
         f".temp {temp}",
+        ".option seed=1",
         f".param vdd={vdd}",
         f".include {kit(STDCELL)}",
         standin.rstrip("\n"),
@@ -92,8 +106,7 @@ def run(bench, standin, folder, names, vdd=1.2, max_points=MAX_POINTS):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
                           text=True, errors="replace", stdin=subprocess.DEVNULL, timeout=GUARD_S)
     (folder / "ngspice.log").write_text(done.stdout + "\n--- stderr\n" + done.stderr)
-    if bad := _ERROR.search(done.stderr):
-        raise DeckError(f"ngspice: {bad.string[bad.start():].splitlines()[0].strip()}")
+    _refuse_errors(done.stderr)
     if done.returncode != 0:
         raise DeckError(f"ngspice exit code {done.returncode}; see {folder / 'ngspice.log'}")
     return figures(done.stdout, names)

@@ -2,7 +2,7 @@
 
 Each ngspice test runs a committed deck of benches/ with the kit's tt models, its
 sg13g2_inv_1 and sg13g2_dfrbpq_1 (the decks' clock buffer and loads), and a stand-in for
-the Octick cell whose Q is an ideal source. The tests marked ngspice take about 8 s each.
+the Octick cell whose Q is an ideal source. Each test marked ngspice takes 5 to 12 s.
 """
 import pytest
 
@@ -26,6 +26,7 @@ def test_parser_reads_values():
     (GOOD + "errors              =  1.0Warning: x\n", ["errors"], "no number"),  # garbled
     (GOOD + "errors              =  nan\n", ["errors"], "no number"),
     (GOOD + "s1max               =   failed\n", ["rises"], "s1max failed"),  # failed measure
+    (GOOD + "s1max               =  0.000000e+00 at=  0.000000e+00\n", ["rises"], "s1max found nothing"),
     ("Error: unknown subckt: xdut q oc_x\n" + GOOD, ["rises"], "ngspice"),
     (GOOD + "run simulation interrupted\n", ["rises"], "ngspice"),         # the count limit
 ])
@@ -44,14 +45,16 @@ DIV2_PORTS = ".subckt oc_tspc_div2_1 CLK Q VDD VSS\nVQ Q VSS PWL({})\n.ends"
 
 
 def div2(toggles, hi=1.2, runts=()):
-    """Stand-in divider: Q starts at 0 and ramps (20 ps) to the other level at each toggle
-    time (ns); a runt (start ns, peak V, width ns) leaves a low Q and comes back."""
-    steps = [(t, None) for t in toggles] + [s for t, v, w in runts for s in ((t, v), (t + w, 0.0))]
-    level, corners = 0.0, [(0.0, 0.0)]
-    for t, to in sorted(steps):
-        to = (hi if level == 0.0 else 0.0) if to is None else to
-        corners += [(t, corners[-1][1]), (t + RAMP, to)]
-        level = to if to in (0.0, hi) else level
+    """Stand-in divider: from 0, Q ramps (20 ps) to its other level at each toggle time
+    (ns); a runt (start ns, peak V) is a 0.2 ns pulse that leaves a low Q and comes back."""
+    steps, level = [], 0.0
+    for t in sorted(toggles):
+        level = hi - level
+        steps.append((t, level))
+    steps += [step for t, peak in runts for step in ((t, peak), (t + 0.2, 0.0))]
+    corners = [(0.0, 0.0)]
+    for t, v in sorted(steps):
+        corners += [(t, corners[-1][1]), (t + RAMP, v)]
     return DIV2_PORTS.format(" ".join(f"{t:.4f}n {v:g}" for t, v in corners))
 
 
@@ -60,52 +63,42 @@ def rising(k):
 
 
 PERFECT = [rising(k) for k in range(39)]
-NAMES = ["rises", "falls", "errors"]
+NAMES = ["crossings", "silent", "errors"]
 
 
 @ngspice
-@pytest.mark.parametrize("case, toggles, runts, errors", [
-    ("perfect", PERFECT, (), 0),
+@pytest.mark.parametrize("toggles, runts, counts", [
+    (PERFECT, (), (32, 0, 0)),
     # One pulse to 0.9 V and back while Q is low (after toggle 21): two extra edges.
-    ("runt", PERFECT, [(rising(21) + 0.9, 0.9, 0.2)], 2),
-    # Toggle 20 missing: the 31 toggles left in the window alternate from the same first
-    # edge, so one count is 16 and the other 15, and |16-16| + |15-16| = 1.
-    ("missing", [t for k, t in enumerate(PERFECT) if k != 20], (), 1),
-    # One extra toggle on a falling CLK: 33 alternating edges, 17 and 16, errors = 1. This
-    # is the case just past the spec's max of 0.
-    ("extra_edge", sorted(PERFECT + [rising(20) + PER / 2]), (), 1),
-    ("stuck_0", [], (), 32),
-    # A toggle at each CLK edge, rising and falling: 32 of each, |32-16| * 2 = 32.
-    ("twice_too_fast", [T0 + PER / 2 * j for j in range(77)], (), 32),
-])
-def test_div2_errors(tmp_path, case, toggles, runts, errors):
+    (PERFECT, [(rising(21) + 0.9, 0.9)], (34, 0, 2)),
+    # Toggle 20 missing: its cycle is silent, every other cycle has its one crossing.
+    ([t for k, t in enumerate(PERFECT) if k != 20], (), (31, 1, 1)),
+    # One extra toggle on a falling CLK: its cycle crosses twice. The case just past the
+    # spec's max of 0 (it needs errors >= 1).
+    (sorted(PERFECT + [rising(20) + PER / 2]), (), (33, 0, 1)),
+    # A toggle at each CLK edge, rising and falling: two crossings in each cycle.
+    ([T0 + PER / 2 * j for j in range(77)], (), (64, 0, 32)),
+    # Toggle 12 missing and one extra on a falling CLK after toggle 28: two wrong edges that
+    # leave 16 rising and 16 falling ones, which a count of the balance of edges missed.
+    (sorted([t for k, t in enumerate(PERFECT) if k != 12] + [rising(28) + PER / 2]), (),
+     (32, 1, 2)),
+], ids=["perfect", "runt", "missing_toggle", "extra_edge", "twice_too_fast",
+        "missing_and_extra"])
+def test_div2_errors(tmp_path, toggles, runts, counts):
     got = run("div2_400.sp", div2(toggles, runts=runts), tmp_path, NAMES)
-    assert got["errors"] == errors, got
+    assert got == dict(zip(NAMES, counts))
 
 
 @ngspice
-def test_div2_q_short_of_half_vdd_counts_every_edge_missing(tmp_path):
-    # Q toggles in time but swings only to 0.55 V, short of VDD/2 = 0.6 V: the counters see
-    # no edge and both FIND measures still read them, so no measure fails: errors = 32.
-    got = run("div2_400.sp", div2(PERFECT, hi=0.55), tmp_path, NAMES)
-    assert got == {"rises": 0, "falls": 0, "errors": 32}
-
-
-@ngspice
-def test_div2_threshold_follows_the_corner_vdd(tmp_path):
-    # signoff's `.param vdd=1.08` (slow corner) comes after the deck's own 1.2; a runt to
-    # 0.57 V crosses 1.08 / 2 = 0.54 V but not 0.6 V, so 2 shows that the corner's vdd won.
-    standin = div2(PERFECT, hi=1.08, runts=[(rising(21) + 0.9, 0.57, 0.2)])
-    assert run("div2_400.sp", standin, tmp_path, NAMES, vdd=1.08)["errors"] == 2
-
-
-@ngspice
-@pytest.mark.xfail(strict=True, reason="div2_400 counts the balance of edges, not wrong edges: "
-                   "a missing toggle and a later extra one leave 16 rising and 16 falling, errors = 0")
-def test_div2_missing_and_extra_toggle(tmp_path):
-    # Toggle 12 missing and one extra on a falling CLK after toggle 28: two wrong edges.
-    toggles = sorted([t for k, t in enumerate(PERFECT) if k != 12] + [rising(28) + PER / 2])
-    assert run("div2_400.sp", div2(toggles), tmp_path, NAMES)["errors"] >= 1
+def test_div2_chatter_past_256_edges(tmp_path):
+    # A 3.4 GHz Q: 272 whole periods in the 80 ns window, at its peak when the window
+    # opens, so 544 crossings in it; the first comes 74 ps in, before the counting starts
+    # (100 ps in, at the first clear), which leaves 543 counted, none silent, 511 wrong
+    # edges. 8-bit counters would have wrapped here.
+    standin = (".subckt oc_tspc_div2_1 CLK Q VDD VSS\n"
+               "BQ Q VSS V = 0.6 + 0.6*cos(2*pi*3.4g*(time-14.875n))\n.ends")
+    assert run("div2_400.sp", standin, tmp_path, NAMES) == {
+        "crossings": 543, "silent": 0, "errors": 511}
 
 
 # --- glitch_dff: held Q of oc_tspc_dff_1 ----------------------------------------------
@@ -171,10 +164,19 @@ def test_glitch_no_capture_reads_vdd_of_the_corner(tmp_path):
 # --- a run that fails fails the test --------------------------------------------------
 
 @ngspice
+def test_div2_q_stuck_at_0_reads_32_no_measure_fails(tmp_path):
+    # Q stuck at 0 never crosses VDD/2: every cycle is silent, both FIND measures still read
+    # their counters, so no measure fails and errors = 0 - 32 + 2 * 32 = 32. The adc_bridge
+    # turns any Q short of VDD/2 (a swing to 0.55 V, say) into the same digital 0.
+    got = run("div2_400.sp", div2([]), tmp_path, NAMES)
+    assert got == {"crossings": 0, "silent": 32, "errors": 32}
+
+
+@ngspice
 def test_ngspice_error_voids_the_run(tmp_path):
     # A stand-in with a port too few: ngspice refuses the netlist.
     standin = ".subckt oc_tspc_div2_1 CLK Q VDD\nVQ Q 0 0\n.ends"
-    with pytest.raises(DeckError, match="ngspice"):
+    with pytest.raises(DeckError, match="Too many parameters for subcircuit"):
         run("div2_400.sp", standin, tmp_path, NAMES)
 
 
