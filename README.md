@@ -24,6 +24,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 that every failing item stands in `signoff/pending`, a row each with its reason; `make test`
 accepts PASS and OPEN and fails on anything else.
 
+## Cells
+
+| cell | function | size | area | nearest kit cell |
+|---|---|---|---|---|
+| oc_tspc_dff_1 | positive-edge D flip-flop (D CLK Q), TSPC, 11 transistors | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbpq_1, 48.99 um2 (it has a reset) |
+| oc_tspc_div2_1 | divide-by-two (CLK Q), no reset, starts from QB = VDD | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbp_1 with QN fed back, 52.62 um2 |
+
+Both are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and pass
+signoff's drc, abutment, lvs, pex, lef, original and logic. On the extracted layout
+(`signoff sim signoff/central.toml BENCH --corner C`, at the commit of the CI time below):
+a held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
+ff (limit 0.12 V), and oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each
+corner. What is not yet met or built is listed in `signoff/pending`.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -43,9 +57,15 @@ CI must end within 60 minutes on a 2-core machine, a budget of 120 core-minutes 
 Sect. 6). The figure is the wall time of `taskset -c 0,1 .ci/run`, recorded with the commit
 it ran on.
 
-| run | wall time | commit |
-|---|---|---|
-| `taskset -c 0,1 .ci/run` | not yet measured | not yet measured |
+| run | wall time | core time (user + sys) | commit |
+|---|---|---|---|
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, 2026-12-19 | 4 min 5 s | 5 min 29 s | 3e1fa91 |
+
+That run built the two cells (seconds), ran `signoff run signoff/central.toml` (about
+2 minutes, 36 s of it the two faults) and pytest (59 tests, 101 s, most of it the bench
+decks with stand-in cells). The clone had no copy of the locked limits beside it, so signoff's
+lock check was not applicable there; CI has one. No characterisation or block exists yet: the budget's
+large shares (characterisation 40, block 10 core-minutes) are not yet spent.
 
 ## Repository layout
 
