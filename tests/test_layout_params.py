@@ -116,3 +116,19 @@ def test_gate_width_outside_the_device_and_strip(case_project, gate_w):
     # just under the device's least width 0.15 um, and just over the strip's 0.60 um
     edit(case_project, 'seq = ["VSS", "A@0.70", "Y"]', f'seq = ["VSS", "A@0.70:w{gate_w}", "Y"]')
     refused(case_project, "width is not between 0.15 and w = 0.6")
+
+
+def test_failed_build_removes_the_old_views(case_project):
+    build("oc_case_inv", root=case_project)
+    edit(case_project, "width = 1.44", "width = 1.45")
+    refused(case_project, "CoreSite")
+
+
+def test_command_line_exits_non_zero_with_the_reason():
+    import subprocess
+    import sys
+    from conftest import ROOT
+    done = subprocess.run([sys.executable, "-m", "octick.layout", "oc_missing_cell"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "oc_missing_cell" in done.stderr and "no such parameter file" in done.stderr

@@ -111,6 +111,10 @@ def build(name, root=ROOT):
     The committed lef/NAME.lef is a copy (make lef) that signoff's rebuilt check holds to
     the one built here."""
     root = Path(root)
+    targets = [root / "build" / "cells" / f"{name}.mag", root / "build" / "gds" / f"{name}.gds",
+               root / "build" / "lef" / f"{name}.lef"]
+    for old in targets:     # a failed build leaves no view of the cell, not even an old one
+        old.unlink(missing_ok=True)
     cell = load(root / "cells" / name / f"{name}.toml")
     cell.source = f"cells/{name}/{name}.toml"   # named relative to the project in the Tcl
     run_dir = root / "build" / "run" / "layout" / name
@@ -126,10 +130,8 @@ def build(name, root=ROOT):
     add_psd_band(run_dir / f"{name}.gds", run_dir / f"{name}.final.gds", name, cell.width)
     lef = lef_metal_pins((run_dir / f"{name}.lef").read_text())
     (run_dir / f"{name}.final.lef").write_text(lef)
-    targets = {run_dir / f"{name}.mag": root / "build" / "cells" / f"{name}.mag",
-               run_dir / f"{name}.final.gds": root / "build" / "gds" / f"{name}.gds",
-               run_dir / f"{name}.final.lef": root / "build" / "lef" / f"{name}.lef"}
-    for src, dst in targets.items():
+    built = [run_dir / f"{name}.mag", run_dir / f"{name}.final.gds", run_dir / f"{name}.final.lef"]
+    for src, dst in zip(built, targets):
         dst.parent.mkdir(parents=True, exist_ok=True)
         os.replace(src, dst)
     return drc
