@@ -10,12 +10,13 @@ CONT = 0.16          # Cnt.a: contact size
 CONT_GATE = 0.11     # Cnt.f: diffusion contact to gate
 CONT_ACT = 0.07      # Cnt.c: diffusion enclosure of a contact
 M1_END = 0.05        # M1.c1: Metal1 end-cap enclosure of a contact
-ACT_EXT = 0.23       # Act.c: diffusion past a gate with no contact
 GATE_EXT = 0.18      # Gat.c: gate poly past the diffusion
 POLY_SPACE = 0.18    # Gat.b: poly spacing
 PC_POLY = 0.07       # Cnt.d: poly enclosure of a poly contact
 RAIL_HALF = 0.22     # half the 0.44 um Metal1 rail inside the cell (kit rails)
-
+STEP = 0.07          # Gat.d: a wider diffusion beside a narrower gate steps out 0.07 um
+                     # from the gate, so the gate's poly end keeps its distance to it
+CONT_DIFF = CONT + 2 * CONT_ACT   # least diffusion height around a contact
 
 
 def _r(v):
@@ -25,11 +26,6 @@ def _r(v):
 
 def rect(layer, x1, y1, x2, y2):
     return (layer, _r(x1), _r(y1), _r(x2), _r(y2))
-
-
-STEP = 0.07          # Gat.d: a wider diffusion beside a narrower gate steps out 0.07 um
-                     # from the gate, so the gate's poly end keeps its distance to it
-CONT_DIFF = CONT + 2 * CONT_ACT   # least diffusion height around a contact
 
 
 def strip_shapes(cell, i, s):
