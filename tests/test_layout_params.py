@@ -132,3 +132,13 @@ def test_command_line_exits_non_zero_with_the_reason():
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "oc_missing_cell" in done.stderr and "no such parameter file" in done.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"A@0.70", "Y"]\n\n[[strip]]', '"A@0.7.0", "Y"]\n\n[[strip]]', "is not a gate NET@x"),
+    ('seq = ["VSS", "A@0.70", "Y"]', 'seq = ["VSS(0.5.7:0.9)", "A@0.70", "Y"]', "is not a terminal"),
+    ('[pins.A]\nrect', '[pins]\nA = 3\n[pins.B]\nrect', "pins must be tables"),
+])
+def test_garbled_tokens_and_tables(case_project, old, new, message):
+    edit(case_project, old, new)
+    refused(case_project, message)

@@ -26,13 +26,14 @@ DEVICES = {
 
 # A gate: NET@x (x: its left edge), or NET@x:w0.2 (narrower than the strip, on the strip's
 # rail side: nmos at the bottom, pmos at the top).
-GATE_TOKEN = re.compile(r"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>-?[0-9.]+)(:w(?P<w>[0-9.]+))?$")
+NUM = r"\d+(?:\.\d+)?"
+GATE_TOKEN = re.compile(rf"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>{NUM})(:w(?P<w>{NUM}))?$")
 # A terminal: NET (contacted), ~NET (a junction of two series gates, no contact),
 # NET(y0:y1) (the contact spans y0 to y1 only), NET:g0.25 (an end contact 0.25 um from
 # its gate instead of the least 0.11 um, to make room for wiring).
 TERM_TOKEN = re.compile(
-    r"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>[0-9.]+):(?P<y1>[0-9.]+)\))?"
-    r"(:g(?P<gap>[0-9.]+))?$")
+    rf"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>{NUM}):(?P<y1>{NUM})\))?"
+    rf"(:g(?P<gap>{NUM}))?$")
 
 
 @dataclass
@@ -175,9 +176,14 @@ def load(path):
     sites = width / SITE_W
     if width <= 0 or abs(sites - round(sites)) > 1e-6:
         _fail(path, f"width = {width} um is not a multiple of the {SITE_W} um CoreSite")
-    strips = [_strip(path, i, t) for i, t in enumerate(_need(path, data, "strip", "the file"))]
+    tables = _need(path, data, "strip", "the file")
+    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
+        _fail(path, "strip must be an array of tables, [[strip]]")
+    strips = [_strip(path, i, t) for i, t in enumerate(tables)]
     cell = Cell(name=name, width=width, strips=strips, source=str(path))
     wiring = data.get("wiring", {})
+    if not isinstance(wiring, dict):
+        _fail(path, "wiring must be a table, [wiring]")
     _known(path, wiring, ("poly", "pc", "m1"), "[wiring]")
     cell.poly = [_rect(path, "poly", r) for r in wiring.get("poly", [])]
     cell.m1 = [_rect(path, "m1", r) for r in wiring.get("m1", [])]
@@ -186,6 +192,8 @@ def load(path):
             _fail(path, f"pc must be [x, y] centres in um, not {p!r}")
         cell.pc.append(tuple(_num(path, "pc", v) for v in p))
     pins = _need(path, data, "pins", "the file")
+    if not isinstance(pins, dict) or not all(isinstance(p, dict) for p in pins.values()):
+        _fail(path, "pins must be tables, [pins.NAME]")
     for pname, pin in pins.items():
         where = f"[pins.{pname}]"
         _known(path, pin, ("rect", "dir"), where)
