@@ -28,11 +28,19 @@ all: gds lef
 
 gds: $(GDS)
 
+# The Python packages the project imports (requirements.txt), installed once per
+# requirements file, so that `make` and `make test` alone set a fresh machine up.
+PYDEPS := build/.requirements-installed
+$(PYDEPS): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
+	@touch $@
+
 lef: $(LEFS)
 
 # One generator run writes build/gds/NAME.gds, build/cells/NAME.mag and
 # build/lef/NAME.lef; it exits non-zero on any error.
-build/gds/%.gds: cells/$$*/$$*.toml cells/$$*/$$*.cdl $(TEMPLATES) $(GENERATOR)
+build/gds/%.gds: cells/$$*/$$*.toml cells/$$*/$$*.cdl $(TEMPLATES) $(GENERATOR) | $(PYDEPS)
 	$(PYTHON) -m octick.layout $*
 
 # The committed LEF (lef/NAME.lef) is a copy of the built one. `make test` does not
@@ -58,7 +66,7 @@ signoff: gds
 	  *) echo "make: the last line of signoff is not SIGNOFF PASS or SIGNOFF OPEN: $$last" >&2; exit 1 ;; \
 	esac
 
-pytest:
+pytest: | $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 # In this order, stopping at the first failure, whatever -j says.

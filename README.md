@@ -13,12 +13,13 @@ extraction, abuts, routes in a real block and is smaller than the kit's nearest 
 
 On a machine with the tools below, from the repository's root:
 
-    make          # builds every cell that exists, with its views (GDS, LEF)
+    make          # installs the Python packages of requirements.txt, then builds every
+                  # cell that exists, with its views (GDS, LEF)
     make test     # what CI runs: builds every cell from source, runs
                   # `signoff run signoff/central.toml` whole, then pytest
 
-`.ci/run` installs the Debian and Python packages first (`python3 -m pip install -r
-requirements.txt`), then runs `make test` and prints `signoff/pending`.
+`.ci/run` also installs the Debian packages that make and signoff need, then runs
+`make test` and prints `signoff/pending`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending`, a row each with its reason; `make test`
@@ -80,7 +81,7 @@ octick/layout/                      the layout generator                  now
 octick/{characterise, views, block, sheets}/                              later
 benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff
 benches/char/                       characterisation decks                later
-lef/                                committed LEF, written by the generator   now
+lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
 verilog/                            Verilog models                        now (specify delays later)
 lib/                                Liberty, oc_central_CORNER.lib, oc_library_CORNER.lib   later
 docs/design-review.md               the review table                      now
