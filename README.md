@@ -34,7 +34,7 @@ accepts PASS and OPEN and fails on anything else.
 
 Both are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and pass
 signoff's drc, abutment, lvs, pex, lef, original and logic. On the extracted layout
-(`signoff sim signoff/central.toml BENCH --corner C`, at the commit of the CI time below):
+(`signoff sim signoff/central.toml BENCH --corner C`, run at commit d1255ea):
 a held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
 ff (limit 0.12 V), and oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each
 corner. What is not yet met or built is listed in `signoff/pending`.

@@ -11,7 +11,7 @@ architecture" unless another document is named. Every row not built yet stands i
 | DR1 | A MOS delay cannot hold the shrinker's T_pw from ss to ff (the kit's delay cell moves 2.24x, the window allows 1.57x), and an RC node fed 2.5 ns every 10 ns may not recover between pulses. | Spec rows pshrink_tpw at tt, ss and ff and pshrink_tpw_mismatch (30 samples at tt), with the block's own input waveform; the delay study in the shrinker's datasheet (Sect. 2). | not built yet |
 | DR2 | A frequency sweep cannot find the loss of dynamic state, and 25 C alone misses the leakiest case (ff at 125 C). | Benches fmin_dff, fmin_dffr, fmin_div2 (clock parked once in each phase and value, fmin = 1/(2 t_hold)); spec rows dff_fmin, dffr_fmin, div2_fmin at 25 C and 125 C; a pytest holding t_hold to C dV / I_leak within a factor of 1.5. | not built yet |
 | DR3 | CI overran its time on a 2-core machine: characterisation and signoff both use every core. | `taskset -c 0,1 .ci/run` timed on a fresh clone with an empty HOME, the figure and its commit in the README, section "CI time", against 120 core-minutes (Sect. 6). | measured for the two cells of the first central-cells issue (README); no characterisation or block exists yet, so the budget is not yet tested where it is tight |
-| DR4 | A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge, and neither signoff's logic check (settled levels) nor arcs (switching outputs) sees it. | Bench glitch_dff and spec row dff_hold_glitch (max 0.12 V at tt, ss, ff), run by signoff on the extracted layout; later glitch_dffr and dffr_hold_glitch, and the rows of oc_xorcnt_1 and oc_div23_1. | built and passing for oc_tspc_dff_1: 0.016 / 0.013 / 0.021 V at tt / ss / ff (`signoff sim signoff/central.toml glitch_dff --corner C`, extracted layout). The cell keeps the 11-transistor form with the n-latch's X device at QB and CLK at the rail (0.027 / 0.023 / 0.033 V on the schematic with the textbook order, same sizes). glitch_dffr not built yet |
+| DR4 | A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge, and neither signoff's logic check (settled levels) nor arcs (switching outputs) sees it. | Bench glitch_dff and spec row dff_hold_glitch (max 0.12 V at tt, ss, ff), run by signoff on the extracted layout; later glitch_dffr and dffr_hold_glitch, and the rows of oc_xorcnt_1 and oc_div23_1. | built and passing for oc_tspc_dff_1: 0.016 / 0.013 / 0.021 V at tt / ss / ff (`signoff sim signoff/central.toml glitch_dff --corner C`, extracted layout, commit d1255ea). The cell keeps the 11-transistor form with the n-latch's X device at QB and CLK at the rail (0.027 / 0.023 / 0.033 V on the schematic with the textbook order, same sizes). glitch_dffr not built yet |
 | DR5 | Swapping the shrinker's gate pins after an inverter changes nothing, so the fault would not be caught. | Fault swap_pshrink_inputs, defined on the nets A and A_d ahead of any inverter, in template and schematic alike; must fail spec:pshrink_lead. | not built yet |
 | DR6 | The block's schematic, written from the synthesised netlist, lacks the clock and port buffers the flow adds, so its LVS always fails. | CDL from the final database's netlist (write_cdl of 6_final.odb); a pytest holding 6_final.v to the synthesised netlist plus the listed clock buffers and fill; lvs of signoff/syncgen.toml. | not built yet |
 | DR7 | An unregistered decoder sees a false state while c0 and c1 switch at different times, and a shrinker turns it into a false pulse. | Registered one-hot outputs (Sect. 5); the syncgen spec row on the Table 4.2 sequence, counting every pulse above 10 % of VDD. | not built yet |
