@@ -13,9 +13,10 @@ div2_400: oc_tspc_div2_1 at 400 MHz, wrong output edges in 32 clock cycles
 * by an extra one elsewhere.
 * The counters are XSPICE digital ripple counters behind an adc_bridge with its threshold
 * at VDD/2: exact counts, no analog integration. The crossing counter has 13 bits (8191):
-* Q cannot cross VDD/2 once every 10 ps, the bench's largest time step, for 80 ns (8000
-* crossings), so it cannot wrap. FIND ... AT reads a counter at any time, so no measure
-* of this deck can fail while the run reaches its end.
+* to wrap it, Q would have to cross VDD/2 more than once every 10 ps for all 80 ns, far
+* faster than this cell's loaded output can swing (a 3.4 GHz chatter is 543 crossings).
+* FIND ... AT reads a counter at any time, so no measure of this deck can fail while the
+* run reaches its end.
 .param vdd=1.2
 .param per=2.5n t0=0.5n tedge=50p
 * ws: the first cycle's start, 0.625 ns before the 7th rising CLK edge; we = ws + 32 * per

@@ -43,44 +43,16 @@ def test_width_on_the_grid_passes_the_check(case_project):
     assert load(case_toml(case_project)).width == 1.92
 
 
-def test_missing_parameter(case_project):
-    edit(case_project, "width = 1.44\n", "")
-    refused(case_project, re.escape("missing parameter 'width'"))
-
 
 def test_missing_file(tmp_path):
     with pytest.raises(LayoutError, match="no such parameter file"):
         build("oc_case_inv", root=tmp_path)
 
 
-def test_garbled_toml(case_project):
-    edit(case_project, "width = 1.44", "width = = 1.44 [")
-    refused(case_project, "not readable as TOML")
 
 
-def test_wrong_kit(case_project):
-    edit(case_project, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    refused(case_project, "kit 'nokit' is not drawn")
 
 
-def test_unknown_device(case_project):
-    edit(case_project, 'device = "sg13_lv_nmos"', 'device = "sg13_lv_nmoz"')
-    refused(case_project, "unknown device 'sg13_lv_nmoz'")
-
-
-def test_unknown_key(case_project):
-    edit(case_project, "w = 0.60", "w = 0.60\nwidht = 0.6")
-    refused(case_project, "unknown key")
-
-
-def test_off_grid_coordinate(case_project):
-    edit(case_project, "y = 0.50", "y = 0.502")
-    refused(case_project, "off the 0.005 um grid")
-
-
-def test_width_just_under_the_device_least(case_project):
-    edit(case_project, "w = 0.60", "w = 0.145")
-    refused(case_project, "under the least width 0.15")
 
 
 def test_width_at_the_device_least(case_project):
@@ -88,19 +60,7 @@ def test_width_at_the_device_least(case_project):
     assert load(case_toml(case_project)).strips[0].w == 0.15
 
 
-def test_length_just_under_the_least(case_project):
-    edit(case_project, "w = 0.60", "w = 0.60\nl = 0.125")
-    refused(case_project, "under the least length 0.13")
 
-
-def test_gate_token_garbled(case_project):
-    edit(case_project, '"A@0.70", "Y"]\n\n[[strip]]', '"A0.70", "Y"]\n\n[[strip]]')
-    refused(case_project, "is not a gate NET@x")
-
-
-def test_open_end_terminal(case_project):
-    edit(case_project, 'seq = ["VSS", "A@0.70", "Y"]', 'seq = ["VSS", "A@0.70", "~Y"]')
-    refused(case_project, "must be contacted")
 
 
 def test_missing_rail_pin(case_project):
@@ -134,11 +94,25 @@ def test_command_line_exits_non_zero_with_the_reason():
     assert "oc_missing_cell" in done.stderr and "no such parameter file" in done.stderr
 
 
+# Each case changes one line of the test cell's parameters; the build must stop with the
+# message and leave no view. Limits are tried one grid step (0.005 um) past them.
 @pytest.mark.parametrize("old, new, message", [
+    ("width = 1.44\n", "", re.escape("missing parameter 'width'")),
+    ("width = 1.44", "width = = 1.44 [", "not readable as TOML"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit 'nokit' is not drawn"),
+    ('device = "sg13_lv_nmos"', 'device = "sg13_lv_nmoz"', "unknown device 'sg13_lv_nmoz'"),
+    ("w = 0.60", "w = 0.60\nwidht = 0.6", "unknown key"),
+    ("y = 0.50", "y = 0.502", "off the 0.005 um grid"),
+    ("w = 0.60", "w = 0.145", "under the least width 0.15"),
+    ("w = 0.60", "w = 0.60\nl = 0.125", "under the least length 0.13"),
+    ('"A@0.70", "Y"]\n\n[[strip]]', '"A0.70", "Y"]\n\n[[strip]]', "is not a gate NET@x"),
     ('"A@0.70", "Y"]\n\n[[strip]]', '"A@0.7.0", "Y"]\n\n[[strip]]', "is not a gate NET@x"),
     ('seq = ["VSS", "A@0.70", "Y"]', 'seq = ["VSS(0.5.7:0.9)", "A@0.70", "Y"]', "is not a terminal"),
-    ('[pins.A]\nrect', '[pins]\nA = 3\n[pins.B]\nrect', "pins must be tables"),
-])
-def test_garbled_tokens_and_tables(case_project, old, new, message):
+    ('seq = ["VSS", "A@0.70", "Y"]', 'seq = ["VSS", "A@0.70", "~Y"]', "must be contacted"),
+    ("[pins.A]\nrect", "[pins]\nA = 3\n[pins.B]\nrect", "pins must be tables"),
+], ids=["missing_parameter", "garbled_toml", "nokit", "unknown_device", "unknown_key",
+        "off_grid", "w_under_least", "l_under_least", "gate_no_at", "gate_two_dots",
+        "terminal_two_dots", "open_end_terminal", "pins_not_tables"])
+def test_refused(case_project, old, new, message):
     edit(case_project, old, new)
     refused(case_project, message)
