@@ -1,0 +1,205 @@
+=============
+Design review
+=============
+
+This table holds the findings of the design review of the plan ("Design review of the
+plan (one round)", DR1 to DR10), the three cases of a second review of the plan and two
+findings of the review of the first two cells, each with its severity, its fix and the test
+or run that covers it. Sections cited are those of
+"Octick cells for IHP SG13G2: architecture" unless another document is named.
+
+The second review's cases were found by reading the plan and the specification. Each was
+then run in the shortest simulation that shows it, and all three held. Those runs were
+scratch runs and are not committed. Their figures are given below with the run that made
+each.
+
+We rate a finding high when a wrong chip or a false pulse could pass every check, medium
+when a check is blind, blocked or over its time without a wrong result passing, and low
+otherwise. The state is one of built and passing, built and failing, or not built yet.
+Every item not built yet is an open item of ``signoff/pending``, so each sign-off run
+prints it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 12 18 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - DR1, MOS delay cannot hold T_pw
+     - A MOS delay cannot hold the shrinker's T_pw from ss to ff. The kit's delay cell
+       (sg13g2_dlygate4sd3_1) moves 2.24x between them and the window allows 1.57x. An
+       RC node fed 2.5 ns every 10 ns may also not recover between pulses.
+     - High, every s_i pulse misses its window at ff
+     - ff is a central corner, and the shrinker's delay is resistor-dominated (Sect. 2).
+     - Spec rows pshrink_tpw at tt, ss and ff and pshrink_tpw_mismatch (30 samples at
+       tt), with the block's own input waveform. The delay study in the shrinker's
+       datasheet (Sect. 2).
+     - Not built yet
+   * - DR2, fmin sweep misses the state loss
+     - A frequency sweep cannot find the loss of dynamic state, and 25 C alone misses the
+       leakiest case (ff at 125 C).
+     - High, a dynamic cell can lose its state while its row passes
+     - The retention time is measured with the clock parked once in each phase and value,
+       and fmin = 1/(2 t_hold) is printed as a continuous figure. Rows at 25 C and 125 C.
+     - Benches fmin_dff, fmin_dffr and fmin_div2. Spec rows dff_fmin, dffr_fmin and
+       div2_fmin at 25 C and 125 C. A pytest holding t_hold to C dV / I_leak within a
+       factor of 1.5.
+     - Not built yet
+   * - DR3, CI time on two cores
+     - CI overran its time on a 2-core machine because characterisation and signoff both
+       use every core.
+     - Medium, CI fails on time and no wrong result passes
+     - A budget of 120 core-minutes in all (Sect. 6), with TMAX in every deck and small
+       constraint grids.
+     - ``taskset -c 0,1 .ci/run`` timed on a fresh clone with an empty HOME, against 120
+       core-minutes (Sect. 6). The figure and its commit are in the README, section "CI
+       time".
+     - Built and passing for the first two cells (README). No characterisation or block
+       exists yet, so the budget is not yet tested where it is tight.
+   * - DR4, TSPC hold glitch
+     - A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge. Neither
+       signoff's logic check (settled levels) nor arcs (switching outputs) sees it.
+     - High, a spike on a held counter bit fires a false s_i
+     - An own hold-glitch bench on every cell that can hold its state, with a spec row of
+       0.12 V at every corner. oc_tspc_dff_1 keeps the 11-transistor form with the
+       n-latch's X device at QB and CLK at the rail.
+     - Bench glitch_dff and spec row dff_hold_glitch (max 0.12 V at tt, ss and ff), run
+       by signoff on the extracted layout. Later glitch_dffr and dffr_hold_glitch, and the
+       rows of oc_xorcnt_1 and oc_div23_1.
+     - Built and passing for oc_tspc_dff_1 at 0.016 / 0.013 / 0.021 V at tt / ss / ff
+       (``signoff sim signoff/central.toml glitch_dff --corner C``, extracted layout,
+       commit d1255ea). The textbook n-latch order with the same sizes gave 0.027 / 0.023
+       / 0.033 V on the schematic. glitch_dffr is not built yet.
+   * - DR5, shrinker swap fault changes nothing
+     - Swapping the shrinker's gate pins after an inverter leaves Y as it was, so the
+       fault would not be caught.
+     - Medium, a fault that cannot fail hides a gap in the checks
+     - The patch exchanges the nets A and A_d ahead of any inverter, in template and
+       schematic alike.
+     - Fault swap_pshrink_inputs, which must fail spec:pshrink_lead.
+     - Not built yet
+   * - DR6, block schematic against its layout
+     - The block's schematic, written from the synthesised netlist, lacks the clock and
+       port buffers the flow adds, so its LVS always fails.
+     - Medium, lvs fails on every run and nothing wrong passes
+     - The CDL is written from the final database's netlist (write_cdl of 6_final.odb),
+       with DONT_BUFFER_PORTS = 1 and SKIP_REPAIR_TIE_FANOUT = 1 (Sect. 5).
+     - A pytest holding 6_final.v to the synthesised netlist plus the listed clock buffers
+       and fill. lvs of signoff/syncgen.toml.
+     - Not built yet
+   * - DR7, decoder inputs switch apart
+     - An unregistered decoder sees a false state while c0 and c1 switch at different
+       times, and a shrinker turns it into a false pulse.
+     - High, a false synchronisation pulse reaches the adiabatic block
+     - Registered one-hot outputs (Sect. 5).
+     - The syncgen spec row on the Table 4.2 sequence, which counts every pulse above 10 %
+       of VDD.
+     - Not built yet
+   * - DR8, one Liberty file for two configurations
+     - One Liberty file per corner cannot serve two cell configurations, since signoff
+       judges every cell of the libs it is given.
+     - Medium, a library cell's fault blocks the central sign-off
+     - lib/oc_central_CORNER.lib and lib/oc_library_CORNER.lib.
+     - The models group (logic, liberty, arcs) of signoff/central.toml and
+       signoff/library.toml.
+     - Not built yet
+   * - DR9, decoder swap in a netlist only
+     - A decoder swap planted in a netlist is invisible to the extracted bench, and block
+       mismatch runs would overrun the budget.
+     - Medium, a fault that cannot fail, and CI time
+     - The gate is the Icarus Table 4.2 test of the patched routed netlist, and a release
+       twin re-runs place and route. The block is judged at corners only, and mismatch
+       stays at the cell.
+     - Fault swap_decoder_outputs on the Icarus Table 4.2 test (command, says), and its
+       release twin through place and route on spec:sequence. Block benches at corners
+       only.
+     - Not built yet
+   * - DR10, fault builds re-run the chain
+     - Fault builds that re-run the whole chain cost about 190 CPU-minutes.
+     - Medium, CI overruns its budget
+     - Each fault's build is the narrowest that shows it (one cell's layout and
+       schematic).
+     - Faults cut_precharge_drawn (must fail lvs) and cut_precharge_design (must fail
+       spec:div2_toggle_400), each built as oc_tspc_div2_1's layout alone (``python3 -m
+       octick.layout oc_tspc_div2_1``). The faults' timings in signoff's report.
+     - Built and passing, both caught. The faults check took 31 s for both on 2 cores in
+       the timed CI run (README).
+   * - Rhigh corners cancel
+     - The spec's corners pair wcs resistors with 125 C and bcs with -40 C, where rhigh's
+       process and temperature errors cancel. A slow-resistor die at room temperature
+       then misses the T_pw window while every row passes.
+     - High, silicon out of the T_pw window with every row passing
+     - rppd as the main delay resistor, and own pshrink runs at wcs and -40 C, wcs and
+       25 C, bcs and 125 C, and bcs and 25 C, held to 0.972 to 1.528 ns.
+     - Plain ngspice, the kit's rhigh and rppd (w = 0.5 um, lengths 5 and 10 um, 0.1 V),
+       res_bcs / res_typ / res_wcs at -40, 25 and 125 C. rhigh spans 811 to 1978 ohm/sq
+       (2.44 times) and rppd 232 to 292 ohm/sq (1.26 times). A delay proportional to R,
+       centred on 1.25 ns at typ 25 C, leaves the 0.972 to 1.528 ns window for rhigh at
+       wcs 25 C (1.56 ns), wcs -40 C (1.81 ns), bcs 125 C (0.74 ns) and also bcs 25 C
+       (0.94 ns), which the case did not name. rppd stays within 1.115 to 1.404 ns at all
+       nine.
+     - Not built yet (pulse shrinker). The case held in the scratch run, and the rule is
+       open item project:case:rhigh_corners_cancel.
+   * - Glitch with D moved after the hold time
+     - A hold-glitch bench that keeps D constant misses a held Q = 0 whose D rose just
+       after the edge. At the falling edge X floats up while the n-latch's clock device
+       still conducts.
+     - High, the false s_i of DR4 escapes the bench
+     - glitch_dff moves D to the other value 0.35 ns after each of the last four rising
+       edges of each window, keeps it through the falling edge and restores it 0.5 ns
+       before the next rising edge, for both held values. One copy is clocked by a 150 ps
+       (10-90 %) ramp and one by a kit inverter. The slew is 150 ps, not "the slowest
+       characterised" one, because no characterisation exists yet.
+     - Spec row dff_hold_glitch (bench glitch_dff), the run of DR4. On the extracted
+       layout 0.016 / 0.013 / 0.021 V at tt / ss / ff. With the textbook n-latch order the
+       same bench on the schematic gave 0.027 to 0.033 V, and a weaker sizing 0.13 V at
+       tt.
+     - Built and passing
+   * - Retention with D inverted
+     - A retention bench that never changes D after capture misses the leakiest states
+       and reports an fmin that is too low.
+     - Medium, fmin is optimistic but stays under the 40 MHz row in the scratch run
+     - fmin_dff and fmin_dffr also park CLK high with D inverted after the hold time, for
+       each stored value, and fmin comes from the shortest hold.
+     - Plain ngspice on oc_tspc_dff_1's schematic, CLK parked high. With D unchanged
+       neither stored value is lost within 1 s at tt 25 C or 1 ms at ff 1.32 V 125 C.
+       With D inverted after the hold time, a stored 1 is lost after 22.2 us at tt 25 C
+       and 71 ns at ff 125 C (fmin about 7 MHz), a stored 0 after 119 us and 289 ns. CLK
+       parked low loses a stored 1 after 0.517 us at ff 125 C.
+     - Not built yet (fmin benches). The case held in the scratch run, and the rule is
+       open item project:case:retention_d_inverted.
+   * - Via1 pads of D and CLK
+     - In a place-and-route trial the D and CLK pads of oc_tspc_dff_1 shared the band
+       y 1.60 to 1.95 um with a 0.28 um gap. Two wide Via1 pads (0.29 x 0.21 um) on
+       neighbouring Metal2 tracks (0.42 um) then leave 0.13 um against M1.b (0.18 um).
+       The router mended it with narrow pads, but a denser block may be left with
+       violations.
+     - Medium, the trial routed clean, and a denser block can fail
+     - CLK is moved up to y 2.29 to 2.55 um, 0.34 um above D. The generator refuses a cell
+       whose signal pins let two pads of either orientation, centred anywhere on the pins
+       and on Metal2 tracks 0.42 um apart, come closer than 0.18 um.
+     - ``tests/test_layout_pins.py``, with each limit one grid step inside and past. The
+       extracted dff's glitch_dff figures stayed at 0.016 / 0.013 / 0.021 V after the
+       move (``signoff run signoff/central.toml``).
+     - Built and passing. No place-and-route run has been made since the move.
+   * - Positive hold time of the flip-flop
+     - A second simulation on the extracted oc_tspc_dff_1 gave a hold time of about
+       +49 ps for D rising at tt, where the kit's sg13g2_dfrbpq_1 has about -47 ps. Two
+       of our flip-flops in series then tolerate only about 90 ps of clock skew.
+     - Medium, a block with more skew fails hold in silicon unless timing sees it
+     - None in the cell. The characterisation measures hold, the Liberty carries it, and
+       the datasheet states the skew it allows.
+     - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
+     - Not built yet (characterisation). The Liberty's open items stand in
+       ``signoff/pending``.
+
+Not taken up
+============
+
+The first review proposed separate T_pw bands for corners (+-12 %), mismatch (+-7 %) and
+buffers (+-3 %). The specification keeps one band for the total, and the split stays
+design guidance (Sect. 1).
