@@ -1,4 +1,3 @@
-"""Shared fixtures: the project root and a scratch project holding one test cell."""
 import shutil
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Gate spacing limits of the strip geometry, just either side of each limit."""
 import pytest
 
 from octick.layout import LayoutError

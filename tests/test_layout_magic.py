@@ -1,5 +1,3 @@
-"""Magic runs: a script that stops early is a failure, and a full build writes all three
-views. These run Magic (seconds each)."""
 import pytest
 
 from octick.layout import LayoutError

@@ -1,4 +1,3 @@
-"""The layout generator refuses bad parameters with a clear message, drawing nothing."""
 import re
 
 import pytest
@@ -43,24 +42,14 @@ def test_width_on_the_grid_passes_the_check(case_project):
     assert load(case_toml(case_project)).width == 1.92
 
 
-
 def test_missing_file(tmp_path):
     with pytest.raises(LayoutError, match="no such parameter file"):
         build("oc_case_inv", root=tmp_path)
 
 
-
-
-
-
-
-
 def test_width_at_the_device_least(case_project):
     edit(case_project, "w = 0.60", "w = 0.15")
     assert load(case_toml(case_project)).strips[0].w == 0.15
-
-
-
 
 
 def test_missing_rail_pin(case_project):

@@ -1,5 +1,3 @@
-"""The generator renders the same Magic Tcl for the same input, and the committed copy
-of the test cell's script is what it renders now."""
 import os
 
 from octick.layout.build import render

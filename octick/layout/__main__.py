@@ -1,4 +1,3 @@
-"""python3 -m octick.layout NAME [NAME ...]: build each cell's .mag, GDS and LEF in build/."""
 import sys
 
 from . import LayoutError

@@ -1,7 +1,4 @@
-"""Render a cell's Magic Tcl, run Magic in batch in the cell's own run folder, finish the
-GDS and LEF, and move them into place only when every step has given what it should."""
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,16 +14,14 @@ TEMPLATES = ROOT / "layout" / "templates"
 DONE = "OCTICK LAYOUT DONE"
 USE = {"VDD": "power", "VSS": "ground"}
 
-# pSD (14/0) band over the pmos half, as the kit's cells draw it (x from -0.07 um to the
-# width + 0.07 um, y from 1.76 to 3.60 um): Magic writes pSD only around each p-diffusion,
-# and gaps under 0.31 um (pSD.b) to the pSD of an abutting cell fail the abutment check.
+# Magic writes pSD only around each p-diffusion, and a gap under 0.31 um (pSD.b) to the pSD
+# of an abutting kit cell fails. A band over the pmos half is added, as the kit draws it.
 PSD_LAYER = (14, 0)
 PSD_Y = (1.76, 3.60)
 PSD_OVER = 0.07
 
 
 def render(cell):
-    """The Magic Tcl of a checked cell, as text (the same input gives the same text)."""
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     nsites = round(cell.width / SITE_W)
@@ -53,8 +48,8 @@ def magicrc():
 
 
 def run_magic(script, run_dir):
-    """Run Magic on script in run_dir. Magic can end a script on a Tcl error with no
-    message and exit 0, so the run counts only if its last line is the script's own."""
+    # Magic can end a script on a Tcl error with no message and exit 0, so a run counts
+    # only when the script's own last line was printed.
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     log = run_dir / "magic.log"
@@ -71,12 +66,14 @@ def run_magic(script, run_dir):
     return m[-1] if m else "magic drc count = not printed"
 
 
-def lef_metal_pins(text):
-    """Keep only Metal1 in each PIN's PORT: Magic adds the GatPoly a pin is joined to,
-    and the router expects pins on Metal1, as the kit's LEF has them."""
+def finish_lef(text):
+    """Magic's LEF with pins on Metal1 only, as the kit's are (Magic adds the GatPoly that a
+    pin is joined to), and without NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete."""
     out, in_pin, skip = [], False, False
     for line in text.splitlines():
         s = line.strip()
+        if s.startswith("NOWIREEXTENSIONATPIN"):
+            continue
         if s.startswith("PIN "):
             in_pin = True
         elif in_pin and s.startswith("LAYER "):
@@ -106,29 +103,30 @@ def add_psd_band(gds_in, gds_out, name, width):
 
 
 def build(name, root=ROOT):
-    """Build cells/NAME/NAME.toml into build/cells/NAME.mag, build/gds/NAME.gds and
-    build/lef/NAME.lef. Outputs are moved into place only after every step has passed.
-    The committed lef/NAME.lef is a copy (make lef) that signoff's rebuilt check holds to
-    the one built here."""
     root = Path(root)
     targets = [root / "build" / "cells" / f"{name}.mag", root / "build" / "gds" / f"{name}.gds",
                root / "build" / "lef" / f"{name}.lef"]
-    for old in targets:     # a failed build leaves no view of the cell, not even an old one
+
+    # a failed build leaves no view, not even an old one
+    for old in targets:
         old.unlink(missing_ok=True)
+
     cell = load(root / "cells" / name / f"{name}.toml")
-    cell.source = f"cells/{name}/{name}.toml"   # named relative to the project in the Tcl
+    cell.source = f"cells/{name}/{name}.toml"
     run_dir = root / "build" / "run" / "layout" / name
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     script = run_dir / f"{name}.tcl"
     script.write_text(render(cell))
     drc = run_magic(script, run_dir)
+
+    # finish the views, then move them into place together
     for ext in ("mag", "gds", "lef"):
         f = run_dir / f"{name}.{ext}"
         if not f.is_file() or f.stat().st_size == 0:
             raise LayoutError(f"Magic wrote no {f.name} in {run_dir}")
     add_psd_band(run_dir / f"{name}.gds", run_dir / f"{name}.final.gds", name, cell.width)
-    lef = lef_metal_pins((run_dir / f"{name}.lef").read_text())
+    lef = finish_lef((run_dir / f"{name}.lef").read_text())
     (run_dir / f"{name}.final.lef").write_text(lef)
     built = [run_dir / f"{name}.mag", run_dir / f"{name}.final.gds", run_dir / f"{name}.final.lef"]
     for src, dst in zip(built, targets):

@@ -1,26 +1,31 @@
-"""Turn a checked Cell into the rectangles Magic paints, in um.
+import math
 
-The distances are the kit's layout rules (SG13G2 design rules, as the kit's KLayout deck
-names them); the row's rails, taps and well are drawn by the row template itself.
-"""
 from . import LayoutError
 from .params import DEVICES, ROW_H
 
-CONT = 0.16          # Cnt.a: contact size
-CONT_GATE = 0.11     # Cnt.f: diffusion contact to gate
-CONT_ACT = 0.07      # Cnt.c: diffusion enclosure of a contact
-M1_END = 0.05        # M1.c1: Metal1 end-cap enclosure of a contact
-GATE_EXT = 0.18      # Gat.c: gate poly past the diffusion
-POLY_SPACE = 0.18    # Gat.b: poly spacing
-PC_POLY = 0.07       # Cnt.d: poly enclosure of a poly contact
-RAIL_HALF = 0.22     # half the 0.44 um Metal1 rail inside the cell (kit rails)
-STEP = 0.07          # Gat.d: a wider diffusion beside a narrower gate steps out 0.07 um
-                     # from the gate, so the gate's poly end keeps its distance to it
-CONT_DIFF = CONT + 2 * CONT_ACT   # least diffusion height around a contact
+# KIT LAYOUT RULES (um)
+CONT = 0.16          # Cnt.a
+CONT_GATE = 0.11     # Cnt.f
+CONT_ACT = 0.07      # Cnt.c
+M1_END = 0.05        # M1.c1
+GATE_EXT = 0.18      # Gat.c
+POLY_SPACE = 0.18    # Gat.b
+PC_POLY = 0.07       # Cnt.d
+RAIL_HALF = 0.22     # half the 0.44 um rail
+STEP = 0.07          # Gat.d
+CONT_DIFF = CONT + 2 * CONT_ACT
+M1_SPACE = 0.18      # M1.b, measured euclidean
+
+# PIN ACCESS
+# The router lands Via1 on a signal pin wherever a Metal2 track crosses it, and a cell can
+# sit at any offset to those tracks. Two pads of different pins on neighbouring tracks must
+# keep M1.b in either orientation, because pin access checks each pad alone.
+VIA1_PAD = (0.29, 0.21)   # Metal1 of Via1_XX and Via1_YX, sg13g2_tech.lef
+M2_PITCH = 0.42           # Metal2 tracks of the ihp-sg13g2 platform
+RAILS = ("VDD", "VSS")
 
 
 def _r(v):
-    """Snap to the 0.005 um manufacturing grid."""
     return round(round(v / 0.005) * 0.005, 3)
 
 
@@ -29,17 +34,13 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def strip_shapes(cell, i, s):
-    """Diffusion, gates, contacts and their Metal1 of one strip; supply terminals are
-    strapped to their rail. A gate narrower than the strip sits on the strip's rail side
-    (nmos at the bottom, pmos at the top); a contacted terminal is as tall as its widest
-    gate and at least a contact's height, and steps down to a narrower gate STEP from it,
-    its contact a further Cnt.c beyond the step."""
+    """A gate narrower than its strip sits on the strip's rail side. A contacted terminal is
+    as tall as its widest gate and steps down to a narrower gate STEP away from it."""
     dev = DEVICES[s.device]
     where = f"{cell.source}: [[strip]] {i + 1}"
     nmos = s.device.endswith("nmos")
 
     def span(h):
-        """y range of a diffusion h high on the rail side of the strip."""
         return (s.y, s.y + h) if nmos else (s.y + s.w - h, s.y + s.w)
 
     out = []
@@ -48,6 +49,8 @@ def strip_shapes(cell, i, s):
     for a, b in zip(gates, gates[1:]):
         if b.x <= a.x:
             raise LayoutError(f"{where}: gates must go left to right ({a.x} then {b.x})")
+
+    # TERMINALS
     for k, t in enumerate(s.terms):
         near = [g for g in (gates[k - 1] if k > 0 else None, gates[k] if k < n else None) if g]
         if not t.contacted:
@@ -61,8 +64,9 @@ def strip_shapes(cell, i, s):
             y_lo, y_hi = span(near[0].w)
             out.append(rect(dev["diff"], lo, y_lo, hi, y_hi))
             continue
+
+        # margins to the contact, and diffusion steps
         h = max([g.w for g in near] + [CONT_DIFF])
-        # margin from each neighbouring gate to the contact, and the diffusion's step
         ml = mr = CONT_GATE
         sl = sr = 0.0
         if k > 0 and gates[k - 1].w < h - 1e-9:
@@ -96,12 +100,16 @@ def strip_shapes(cell, i, s):
         if y0 < y_lo + CONT_ACT - 1e-9 or y1 > y_hi - CONT_ACT + 1e-9 or y1 - y0 < CONT - 1e-9:
             raise LayoutError(f"{where}: contact span {t.span} does not fit the diffusion")
         out.append(rect(dev["cont"], cx0, y0, cx0 + CONT, y1))
+
+        # supply contacts strapped to their rail
         m_lo, m_hi = y0 - M1_END, y1 + M1_END
         if t.net == "VSS":
             m_lo = RAIL_HALF - 0.01
         elif t.net == "VDD":
             m_hi = ROW_H - RAIL_HALF + 0.01
         out.append(rect("metal1", cx0, m_lo, cx0 + CONT, m_hi))
+
+    # GATES
     for g in gates:
         g_lo, g_hi = span(g.w)
         out.append(rect(dev["diff"], g.x - STEP, g_lo, g.x + s.l + STEP, g_hi))
@@ -110,16 +118,72 @@ def strip_shapes(cell, i, s):
 
 
 def pc_shapes(x, y):
-    """A poly contact centred on (x, y): the cut, its poly pad and its Metal1 pad."""
     h = CONT / 2
     return [rect("poly", x - h - PC_POLY, y - h - PC_POLY, x + h + PC_POLY, y + h + PC_POLY),
             rect("pc", x - h, y - h, x + h, y + h),
             rect("metal1", x - h - M1_END, y - h - M1_END, x + h + M1_END, y + h + M1_END)]
 
 
+def _joined(a, b):
+    """Two rectangles that overlap or share an edge of some length."""
+    dx = min(a[2], b[2]) - max(a[0], b[0])
+    dy = min(a[3], b[3]) - max(a[1], b[1])
+    return dx >= -1e-9 and dy >= -1e-9 and (dx > 1e-9 or dy > 1e-9)
+
+
+def pin_metal(pin, metal):
+    """The Metal1 rectangles joined to a pin's rectangle, the pin itself included."""
+    found, todo = [pin], [pin]
+    rest = list(metal)
+    while todo:
+        r = todo.pop()
+        near = [m for m in rest if _joined(r, m)]
+        rest = [m for m in rest if m not in near]
+        found += near
+        todo += near
+    return found
+
+
+def pad_distance(a, b):
+    """Least Metal1 distance between Via1 pads centred anywhere on rectangles a and b,
+    on Metal2 tracks M2_PITCH apart, in either orientation; 0 where they can touch."""
+    lo = max(0.0, b[0] - a[2], a[0] - b[2])
+    hi = max(b[2] - a[0], a[2] - b[0])
+    tracks = math.ceil(round(lo / M2_PITCH, 9)) * M2_PITCH
+    if tracks > hi + 1e-9:
+        return None
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    least = None
+    long, short = VIA1_PAD
+    for wa, ha in ((long, short), (short, long)):
+        for wb, hb in ((long, short), (short, long)):
+            gx = max(0.0, tracks - (wa + wb) / 2)
+            gy = max(0.0, dy - (ha + hb) / 2)
+            d = round((gx * gx + gy * gy) ** 0.5, 6)
+            least = d if least is None else min(least, d)
+    return least
+
+
+def check_pin_access(cell, out):
+    metal = [s[1:] for s in out if s[0] == "metal1"]
+    signal = {name: pin_metal(p["rect"], metal)
+              for name, p in cell.pins.items() if name not in RAILS}
+    names = sorted(signal)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            for a in signal[first]:
+                for b in signal[second]:
+                    d = pad_distance(a, b)
+                    if d is not None and d < M1_SPACE - 1e-9:
+                        raise LayoutError(
+                            f"{cell.source}: Via1 pads on pins {first} and {second} can come "
+                            f"{d:.3f} um apart on neighbouring Metal2 tracks, under the "
+                            f"{M1_SPACE} um Metal1 spacing (M1.b)")
+
+
 def shapes(cell):
-    """All rectangles of a cell but its row (rails, taps, well), in paint order:
-    diffusion and gates first, so that Magic makes transistors, then contacts and metal."""
+    """Every rectangle but the row's, in paint order: diffusion and gates first, so that
+    Magic makes transistors, then contacts and metal."""
     out = []
     for i, s in enumerate(cell.strips):
         out += strip_shapes(cell, i, s)
@@ -131,4 +195,5 @@ def shapes(cell):
     for layer, x1, y1, x2, y2 in out:
         if x1 < -0.3 or x2 > cell.width + 0.3 or y1 < -0.3 or y2 > ROW_H + 0.3:
             raise LayoutError(f"{cell.source}: a {layer} shape lies outside the cell")
+    check_pin_access(cell, out)
     return sorted(out, key=lambda s: order[s[0]])

@@ -1,9 +1,3 @@
-"""Read and check a cell's generator parameters (cells/NAME/NAME.toml).
-
-Every number is in um. A file that is missing, not TOML, lacks a key, names a device or a
-kit this generator does not draw, or puts the cell width off the CoreSite grid is refused
-with a message that names the file and the key; nothing is drawn from it.
-"""
 import math
 import re
 import tomllib
@@ -12,25 +6,24 @@ from pathlib import Path
 
 from . import LayoutError
 
+# KIT (um)
 KIT = "ihp-sg13g2"
-SITE_W = 0.48          # CoreSite width, um (sg13g2_stdcell LEF, SITE CoreSite)
-ROW_H = 3.78           # CoreSite height, um (same)
-GRID = 0.005           # manufacturing grid, um (sg13g2_tech.lef)
+SITE_W = 0.48          # CoreSite
+ROW_H = 3.78           # CoreSite
+GRID = 0.005
 
-# Devices the generator draws, with the diffusion and contact types of the kit's Magic
-# technology and the least gate length and width of the kit's LV devices (um).
+# Magic diffusion and contact types, least length and width
 DEVICES = {
     "sg13_lv_nmos": {"diff": "ndiff", "cont": "ndc", "lmin": 0.13, "wmin": 0.15},
     "sg13_lv_pmos": {"diff": "pdiff", "cont": "pdc", "lmin": 0.13, "wmin": 0.15},
 }
 
-# A gate: NET@x (x: its left edge), or NET@x:w0.2 (narrower than the strip, on the strip's
-# rail side: nmos at the bottom, pmos at the top).
+# TOKENS
+# A gate is NET@x (x its left edge), or NET@x:w0.2 for one narrower than its strip.
+# A terminal is NET (contacted), ~NET (series junction, no contact), NET(y0:y1) (contact
+# from y0 to y1 only) or NET:g0.25 (end contact 0.25 um from its gate, not the least).
 NUM = r"\d+(?:\.\d+)?"
 GATE_TOKEN = re.compile(rf"^(?P<net>[A-Za-z_][A-Za-z0-9_]*)@(?P<x>{NUM})(:w(?P<w>{NUM}))?$")
-# A terminal: NET (contacted), ~NET (a junction of two series gates, no contact),
-# NET(y0:y1) (the contact spans y0 to y1 only), NET:g0.25 (an end contact 0.25 um from
-# its gate instead of the least 0.11 um, to make room for wiring).
 TERM_TOKEN = re.compile(
     rf"^(?P<open>~)?(?P<net>[A-Za-z_][A-Za-z0-9_]*)?(\((?P<y0>{NUM}):(?P<y1>{NUM})\))?"
     rf"(:g(?P<gap>{NUM}))?$")
@@ -39,24 +32,24 @@ TERM_TOKEN = re.compile(
 @dataclass
 class Gate:
     net: str
-    x: float          # left edge of the gate, um
-    w: float          # transistor width, um
+    x: float          # left edge
+    w: float
 
 
 @dataclass
 class Terminal:
     net: str
     contacted: bool
-    span: tuple | None = None   # (y0, y1) of the contact, um; None: the whole width
-    gap: float | None = None    # end contact to its gate, um; None: the least (Cnt.f)
+    span: tuple | None = None   # contact (y0, y1), None for the whole width
+    gap: float | None = None    # end contact to gate, None for Cnt.f
 
 
 @dataclass
 class Strip:
     device: str
-    y: float          # lower edge of the diffusion, um
-    w: float          # transistor width, um
-    l: float          # gate length, um
+    y: float          # diffusion's lower edge
+    w: float
+    l: float
     terms: list
     gates: list
 
@@ -157,7 +150,6 @@ def _strip(path, i, t):
 
 
 def load(path):
-    """Read cells/NAME/NAME.toml and return a checked Cell."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such parameter file")

@@ -1,5 +1,3 @@
-# A test case of the layout generator (not a product cell): an inverter, one gate
-# column, three sites, drawn unlike any kit cell.
 kit = "ihp-sg13g2"
 cell = "oc_case_inv"
 width = 1.44
@@ -17,12 +15,12 @@ w = 1.00
 seq = ["VDD", "A@0.70", "Y"]
 
 [wiring]
-poly = [[0.70, 1.28, 0.83, 1.92]]
-pc = [[0.55, 1.60]]
-m1 = [[0.94, 0.52, 1.10, 3.03], [0.28, 1.45, 0.60, 1.75]]
+poly = [[0.70, 1.28, 0.83, 1.92], [0.45, 1.535, 0.70, 1.665]]
+pc = [[0.30, 1.60]]
+m1 = [[0.94, 0.52, 1.10, 3.03], [0.17, 1.425, 0.43, 1.775]]
 
 [pins.A]
-rect = [0.28, 1.45, 0.60, 1.75]
+rect = [0.17, 1.425, 0.43, 1.775]
 dir = "input"
 [pins.Y]
 rect = [0.94, 1.40, 1.10, 2.00]

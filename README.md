@@ -1,29 +1,15 @@
 # Octick
 
 Octick is a small library of true single-phase clock (TSPC) and timing cells for IHP
-SG13G2, drawn to abut `sg13g2_stdcell`: TSPC flip-flops and dividers, a pulse shrinker and
-a synchronisation buffer, and the block they exist for, `oc_syncgen`, the power-clock
-synchronisation generator of a four-phase adiabatic test block (the adiabatic-logic
-monograph, Sect. 4.4.1, Table 4.2). Each cell is a CDL schematic, written apart from the
-layout, and a parameter file; a Python generator renders Magic Tcl templates into its
-layout and LEF. A cell counts once it is clean in the kit's DRC and LVS, works after
-extraction, abuts, routes in a real block and is smaller than the kit's nearest cell.
+SG13G2, drawn to abut `sg13g2_stdcell`. It holds TSPC flip-flops and dividers, a pulse
+shrinker and a synchronisation buffer, and the block they exist for, `oc_syncgen`, the
+power-clock synchronisation generator of a four-phase adiabatic test block (the
+adiabatic-logic monograph, Sect. 4.4.1, Table 4.2).
 
-## Set up and run
-
-On a machine with the tools below, from the repository's root:
-
-    make          # installs the Python packages of requirements.txt, then builds every
-                  # cell that exists, with its views (GDS, LEF)
-    make test     # what CI runs: builds every cell from source, runs
-                  # `signoff run signoff/central.toml` whole, then pytest
-
-`.ci/run` also installs the Debian packages that make and signoff need, then runs
-`make test` and prints `signoff/pending`.
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
-that every failing item stands in `signoff/pending`, a row each with its reason; `make test`
-accepts PASS and OPEN and fails on anything else.
+Each cell is a CDL schematic, written apart from the layout, and a parameter file. A Python
+generator renders Magic Tcl templates into the cell's layout and LEF. We count a cell once
+it is clean in the kit's DRC and LVS, works after extraction, abuts, routes in a real block
+and is smaller than the kit's nearest cell.
 
 ## Cells
 
@@ -32,46 +18,71 @@ accepts PASS and OPEN and fails on anything else.
 | oc_tspc_dff_1 | positive-edge D flip-flop (D CLK Q), TSPC, 11 transistors | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbpq_1, 48.99 um2 (it has a reset) |
 | oc_tspc_div2_1 | divide-by-two (CLK Q), no reset, starts from QB = VDD | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbp_1 with QN fed back, 52.62 um2 |
 
-Both are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and pass
-signoff's drc, abutment, lvs, pex, lef, original and logic. On the extracted layout
-(`signoff sim signoff/central.toml BENCH --corner C`, run at commit d1255ea):
-a held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
-ff (limit 0.12 V), and oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each
-corner. What is not yet met or built is listed in `signoff/pending`.
+Both cells are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and
+pass signoff's drc, abutment, lvs, pex, lef, original and logic checks. The benches on the
+extracted layout (`signoff sim signoff/central.toml BENCH --corner C`, commit d1255ea)
+gave these figures:
 
-## Tools the project needs
+- A held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
+  ff (limit 0.12 V).
+- oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each corner.
+
+Signal pins are placed for the router's Via1 landing pads (0.29 x 0.21 um, either
+orientation). Two pads centred anywhere on two different pins and on Metal2 tracks 0.42 um
+apart must keep the 0.18 um Metal1 spacing (M1.b), because pin access checks each pad on
+its own. The generator refuses a cell that breaks this. The rule is stricter than the kit's
+cells keep (the A and Y pins of sg13g2_inv_1 break it), so the D and CLK pins of
+oc_tspc_dff_1 are staggered in y.
+
+What is not yet met or built is listed in `signoff/pending`.
+
+## Build and test
+
+From the repository's root, on a machine with the tools below:
+
+    make          # installs requirements.txt, then builds every cell's layout and LEF
+    make test     # builds every cell from source, runs signoff run signoff/central.toml, then pytest
+
+`make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
+need, runs `make test` and prints `signoff/pending`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending`, a row each with its reason. `make test`
+accepts PASS and OPEN and fails on anything else.
+
+## Tools
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: it judges what the project builds. It is installed on the project's machines, and the project never edits it |
-| magic | the layout generator runs it in batch; signoff extracts with it |
+| `signoff` | the project's sign-off, which judges what the project builds. It is installed on the project's machines, and the project never edits it |
+| magic | the layout generator runs it in batch, and signoff extracts with it |
 | ngspice | signoff's benches and, later, the characterisation |
-| klayout | the kit's DRC deck, run by signoff; its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
+| klayout | the kit's DRC deck, run by signoff. Its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
-| python3 >= 3.11 | the generator and the tests (jinja2, pytest: `requirements.txt`; klayout.db from the machine) |
-| make, patch, git, rsync | make runs the build; signoff plants faults with patch in a copy listed by git; rsync copies the locked limits. `.ci/run` installs those missing |
+| python3 >= 3.11 | the generator and the tests (jinja2 and pytest from `requirements.txt`, klayout.db from the machine) |
+| make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 ## CI time
 
-CI must end within 60 minutes on a 2-core machine, a budget of 120 core-minutes (architecture,
-Sect. 6). The figure is the wall time of `taskset -c 0,1 .ci/run`, recorded with the commit
-it ran on.
+CI must end within 60 minutes on a 2-core machine, a budget of 120 core-minutes ("Octick
+cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
+`taskset -c 0,1 .ci/run` with the commit it ran on.
 
 | run | wall time | core time (user + sys) | commit |
 |---|---|---|---|
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, 2026-12-19 | 4 min 5 s | 5 min 29 s | 3e1fa91 |
 
-That run built the two cells (seconds), ran `signoff run signoff/central.toml` (about
-2 minutes, 36 s of it the two faults) and pytest (59 tests, 101 s, most of it the bench
-decks with stand-in cells). The clone had no copy of the locked limits beside it, so signoff's
-lock check was not applicable there; CI has one. No characterisation or block exists yet: the budget's
-large shares (characterisation 40, block 10 core-minutes) are not yet spent.
+That run built the two cells in seconds, ran `signoff run signoff/central.toml` in about
+2 minutes (36 s of it the two faults) and ran pytest (59 tests, 101 s, most of it the bench
+decks with stand-in cells). The clone had no copy of the locked limits beside it, so
+signoff's lock check was not applicable there. CI has one. No characterisation or block
+exists yet, so the budget's large shares (characterisation 40, block 10 core-minutes) are
+not yet spent.
 
 ## Repository layout
 
-Marked **now** where it exists or is being built in the current issue, **later** where it
-is planned.
+Entries marked **now** exist, and those marked **later** are planned.
 
 ```
 README.md Makefile pyproject.toml requirements.txt .gitignore .ci/run    now
@@ -84,7 +95,7 @@ benches/char/                       characterisation decks                later
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
 verilog/                            Verilog models                        now (specify delays later)
 lib/                                Liberty, oc_central_CORNER.lib, oc_library_CORNER.lib   later
-docs/design-review.md               the review table                      now
+doc/design_review.rst               review findings with their tests      now
 docs/datasheets/                    datasheets                            later
 block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
 signoff/central.toml, central.limits.toml (locked), pending              now
