@@ -1,32 +1,17 @@
 div2_400: oc_tspc_div2_1 at 400 MHz, wrong output edges in 32 clock cycles
-* Clock: an ideal 400 MHz source (50 ps edges) drives a kit sg13g2_inv_1, whose output is
-* the divider's CLK. Q is loaded by a kit sg13g2_dfrbpq_1's CLK pin. The divider has no reset:
-* it runs 6 cycles to settle from whatever state ngspice's operating point gives, then 32
-* clock cycles are judged. Each cycle runs from the middle of CLK's low phase (0.625 ns
-* before a rising CLK edge, where a working divider's Q is settled) to the next such point,
-* and a working divider crosses VDD/2 exactly once in each.
-* errors = the sum over the 32 cycles of |crossings in the cycle - 1|: a missing toggle is
-* one, an extra edge one, a runt that crosses VDD/2 and comes back two, a Q that stays put
-* 32. It is computed as crossings - 32 + 2 * silent, where crossings counts every crossing
-* of VDD/2 in the 32 cycles and silent the cycles with none (a cycle with c crossings adds
-* c - 1 to crossings - 32, and a silent one adds -1 + 2). So a missing edge is never offset
-* by an extra one elsewhere.
-* The counters are XSPICE digital ripple counters behind an adc_bridge with its threshold
-* at VDD/2: exact counts, no analog integration. The crossing counter has 13 bits (8191):
-* to wrap it, Q would have to cross VDD/2 more than once every 10 ps for all 80 ns, far
-* faster than this cell's loaded output can swing (a 3.4 GHz chatter is 543 crossings).
-* FIND ... AT reads a counter at any time, so no measure of this deck can fail while the
-* run reaches its end.
 .param vdd=1.2
 .param per=2.5n t0=0.5n tedge=50p
-* ws: the first cycle's start, 0.625 ns before the 7th rising CLK edge; we = ws + 32 * per
+* 32 cycles after 6 to settle
 .param ws=14.8750n we=94.8750n
+
+* Clock, divider and load
 VDD vdd 0 {vdd}
 VIN clkin 0 PULSE({vdd} 0 {t0} {tedge} {tedge} {per/2-tedge} {per})
 XINV clk clkin vdd 0 sg13g2_inv_1
 XDUT clk q vdd 0 oc_tspc_div2_1
 XLOAD lq q vdd vdd vdd 0 sg13g2_dfrbpq_1
 
+* XSPICE models
 .model adc_half adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dbuf5 d_buffer(rise_delay=5p fall_delay=5p)
 .model dxor d_xor(rise_delay=1p fall_delay=1p)
@@ -40,13 +25,8 @@ AZERO zero dlow
 AONE one dhigh
 .model dhigh d_pullup
 
-* Timing, all digital behind the adc_bridge:
-*   bnd: a 50 ps pulse at each cycle boundary, ws + k * per: a silent cycle is counted here;
-*   clr: 100 ps later, clears the crossing flag for the next cycle;
-*   ccnt: the crossing counter, held in reset until ws + 100 ps (the first clr), and fed
-*         only while win is high, up to we (the last boundary);
-*   zcnt: the silent-cycle counter, held in reset until ws + 60 ps, after the first bnd
-*         (which ends no judged cycle).
+* Cycle boundary, flag clear, resets, window
+* Both counters stay in reset through the first boundary, which ends no judged cycle.
 VBND bnda 0 PULSE(0 {vdd} {ws} 1p 1p 48p {per})
 VCLR clra 0 PULSE(0 {vdd} {ws+100p} 1p 1p 48p {per})
 VCRST crsta 0 PWL(0 {vdd} {ws+100p-1p} {vdd} {ws+100p} 0)
@@ -54,14 +34,16 @@ VZRST zrsta 0 PWL(0 {vdd} {ws+60p-1p} {vdd} {ws+60p} 0)
 VWIN wina 0 PWL(0 {vdd} {we} {vdd} {we+1p} 0)
 AADC [q bnda clra crsta zrsta wina] [dq bnd clr crst zrst win] adc_half
 
-* One 5 ps pulse on edge for every crossing of VDD/2, rising or falling.
+* Pulse on each VDD/2 crossing
 AQD dq dqd dbuf5
 AEDGE [dq dqd] edge dxor
-* flag: set by any crossing, cleared at clr; a silent cycle is bnd while flag is low.
+
+* Silent cycle detect
 AFLAG zero clr edge null flag flagn dflag
 ASIL [bnd flagn] sil dand
 
-* crossings: 13-bit ripple counter of edge pulses up to we; bit i toggles on bit i-1 falling.
+* Crossing counter
+* It has 13 bits, because wrapping it takes more than one crossing every 10 ps for all 80 ns.
 AEW [edge win] edgew dand
 AC0 one edgew null crst c0 c0n dtff
 AC1 one c0n null crst c1 c1n dtff
@@ -81,7 +63,7 @@ BCSUM ncross 0 V = v(vc0) + 2*v(vc1) + 4*v(vc2) + 8*v(vc3) + 16*v(vc4) + 32*v(vc
 + + 64*v(vc6) + 128*v(vc7) + 256*v(vc8) + 512*v(vc9) + 1024*v(vc10) + 2048*v(vc11)
 + + 4096*v(vc12)
 
-* silent: 6-bit ripple counter of silent cycles (at most 32).
+* Silent-cycle counter
 AZ0 one sil null zrst z0 z0n dtff
 AZ1 one z0n null zrst z1 z1n dtff
 AZ2 one z1n null zrst z2 z2n dtff
@@ -91,10 +73,13 @@ AZ5 one z4n null zrst z5 z5n dtff
 AZDAC [z0 z1 z2 z3 z4 z5] [vz0 vz1 vz2 vz3 vz4 vz5] dac01
 BZSUM nsilent 0 V = v(vz0) + 2*v(vz1) + 4*v(vz2) + 8*v(vz3) + 16*v(vz4) + 32*v(vz5)
 
-* TMAX 10 ps throughout: the clock switches all the time. The counters are read 0.5 ns
-* after the last boundary, once its count has rippled through.
+* 10 ps TMAX throughout
 .tran 1p 96.1250n 0 10p
+
+* Counts after the last ripple
 .meas tran crossings FIND v(ncross) AT={we+0.5n}
 .meas tran silent FIND v(nsilent) AT={we+0.5n}
+* errors is the sum over the cycles of |crossings in the cycle - 1|, computed as
+* crossings - 32 + 2 * silent, so a missing edge is never offset by an extra one.
 .meas tran errors param='crossings-32+2*silent'
 .end

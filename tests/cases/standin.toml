@@ -1,0 +1,70 @@
+include = "signoff/central.limits.toml"
+
+[vars]
+standin = ""                    # the stand-in CDL, given with -D standin=FILE
+
+[library]
+cells = ["oc_tspc_div2_1", "oc_tspc_dff_1"]
+layout = ""
+schematic = "$standin"
+
+[[cell]]
+name = "oc_tspc_div2_1"
+ports = "CLK Q VDD VSS"
+
+[[cell]]
+name = "oc_tspc_dff_1"
+ports = "D CLK Q VDD VSS"
+
+[[bench]]
+name = "div2_400"
+deck = "benches/div2_400.sp"
+
+[[bench]]
+name = "glitch_dff"
+deck = "benches/glitch_dff.sp"
+
+# READOUTS
+# These rows only copy partial figures into values.csv for the tests. Every figure a run can
+# give meets their bounds.
+[[spec]]
+name = "standin_crossings"
+figure = "div2_400.crossings"
+min = 0
+unit = "crossings"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_silent"
+figure = "div2_400.silent"
+min = 0
+unit = "silent cycles"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_volts_hold0"
+figure = "glitch_dff.volts_hold0"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_volts_hold1"
+figure = "glitch_dff.volts_hold1"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_s0min"
+figure = "glitch_dff.s0min"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_f1max"
+figure = "glitch_dff.f1max"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
