@@ -20,8 +20,8 @@ and is smaller than the kit's nearest cell.
 
 Both cells are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and
 pass signoff's drc, abutment, lvs, pex, lef, original and logic checks. The benches on the
-extracted layout (`signoff sim signoff/central.toml BENCH --corner C`, commit d1255ea)
-gave these figures:
+extracted layout (`signoff run signoff/central.toml` in the timed CI run at commit 1df14d4,
+`build/signoff/central/spec/values.csv`) gave these figures:
 
 - A held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
   ff (limit 0.12 V).
@@ -72,13 +72,16 @@ cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
 | run | wall time | core time (user + sys) | commit |
 |---|---|---|---|
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, 2026-12-19 | 4 min 5 s | 5 min 29 s | 3e1fa91 |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 6 min 2 s | 7 min 41 s | 1df14d4 |
 
-That run built the two cells in seconds, ran `signoff run signoff/central.toml` in about
-2 minutes (36 s of it the two faults) and ran pytest (59 tests, 101 s, most of it the bench
-decks with stand-in cells). The clone had no copy of the locked limits beside it, so
-signoff's lock check was not applicable there. CI has one. No characterisation or block
-exists yet, so the budget's large shares (characterisation 40, block 10 core-minutes) are
-not yet spent.
+The run at 1df14d4 built the two cells in seconds and ran `signoff run
+signoff/central.toml`, whose faults check reported 49 s, with the lock check passing
+against the copy beside the clone (the run at 3e1fa91 had none, so its lock check was not
+applicable). pytest took 192 s for 80 tests, most of it
+the 14 bench-deck cases that each run a stand-in through `signoff sim` (about 10 to 20 s a
+run, against 5 to 12 s when the tests ran ngspice themselves at 3e1fa91). No
+characterisation or block exists yet, so the budget's large shares (characterisation 40,
+block 10 core-minutes) are not yet spent.
 
 ## Repository layout
 
