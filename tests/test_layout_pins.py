@@ -33,8 +33,9 @@ def test_pad_limits(a, b, clash):
     assert pad_distance(a, b) == pad_distance(b, a)
 
 
-def test_pads_wide_and_tall():
-    # same height, neighbouring tracks: wide beside wide 0.13, wide beside tall 0.17 um
+def test_least_of_the_orientations():
+    # Pins at one height on neighbouring tracks leave 0.13 um between two wide pads, the
+    # least of the four orientation pairs (0.17 um wide beside tall, 0.21 um tall beside tall).
     assert pad_distance((0, 0, 0.2, 0.2), (0.62, 0, 0.82, 0.2)) == 0.13
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import LayoutError
-from .geometry import shapes
+from .geometry import RAILS, shapes
 from .params import ROW_H, SITE_W, load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,7 +27,7 @@ def render(cell):
     nsites = round(cell.width / SITE_W)
     pins = [{"name": n, "rect": p["rect"], "dir": p["dir"], "use": USE.get(n, "signal")}
             for n, p in cell.pins.items()]
-    for rail in ("VDD", "VSS"):
+    for rail in RAILS:
         if rail not in cell.pins:
             raise LayoutError(f"{cell.source}: the rail {rail} has no [pins.{rail}]")
     return env.get_template("row.tcl.j2").render(
