@@ -1,7 +1,7 @@
 import math
 
 from . import LayoutError
-from .params import DEVICES, ROW_H
+from .params import DEVICES, RESISTORS, ROW_H
 
 # KIT LAYOUT RULES (um)
 CONT = 0.16          # Cnt.a
@@ -15,6 +15,7 @@ RAIL_HALF = 0.22     # half the 0.44 um rail
 STEP = 0.07          # Gat.d
 CONT_DIFF = CONT + 2 * CONT_ACT
 M1_SPACE = 0.18      # M1.b, measured euclidean
+RES_CONT = 0.20      # Rppd.c, SalBlock to contact, least and greatest
 
 # PIN ACCESS
 # The router lands Via1 on a signal pin wherever a Metal2 track crosses it, and a cell can
@@ -124,6 +125,30 @@ def pc_shapes(x, y):
             rect("metal1", x - h - M1_END, y - h - M1_END, x + h + M1_END, y + h + M1_END)]
 
 
+def resistor_shapes(r):
+    """Body, and at each end a GatPoly head with one contact and its Metal1. Magic writes
+    the SalBlock and pSD around the body; the EXTBlock is added to its GDS by build."""
+    head = RES_CONT + CONT + PC_POLY
+    body = RESISTORS[r.device]["body"]
+
+    # drawn along x, then turned for a vertical body
+    def place(layer, u1, v1, u2, v2):
+        if r.dir == "h":
+            return rect(layer, r.x + u1, r.y + v1, r.x + u2, r.y + v2)
+        return rect(layer, r.x + v1, r.y + u1, r.x + v2, r.y + u2)
+
+    out = [place(body, 0, 0, r.l, r.w)]
+    for near, far in ((0, -head), (r.l, r.l + head)):
+        step = 1 if far > near else -1
+        c0 = near + step * RES_CONT
+        c1 = c0 + step * CONT
+        out += [place("poly", min(near, far), 0, max(near, far), r.w),
+                place("pc", min(c0, c1), PC_POLY, max(c0, c1), r.w - PC_POLY),
+                place("metal1", min(c0, c1) - M1_END, PC_POLY - M1_END, max(c0, c1) + M1_END,
+                      r.w - PC_POLY + M1_END)]
+    return out
+
+
 def _joined(a, b):
     """Two rectangles that overlap or share an edge of some length."""
     dx = min(a[2], b[2]) - max(a[0], b[0])
@@ -187,11 +212,14 @@ def shapes(cell):
     out = []
     for i, s in enumerate(cell.strips):
         out += strip_shapes(cell, i, s)
+    for r in cell.resistors:
+        out += resistor_shapes(r)
     out += [rect("poly", *r) for r in cell.poly]
     for x, y in cell.pc:
         out += pc_shapes(x, y)
     out += [rect("metal1", *r) for r in cell.m1]
-    order = {"ndiff": 0, "pdiff": 0, "poly": 1, "ndc": 2, "pdc": 2, "pc": 2, "metal1": 3}
+    order = {"ndiff": 0, "pdiff": 0, "poly": 1, "pres": 1, "ndc": 2, "pdc": 2, "pc": 2,
+             "metal1": 3}
     for layer, x1, y1, x2, y2 in out:
         if x1 < -0.3 or x2 > cell.width + 0.3 or y1 < -0.3 or y2 > ROW_H + 0.3:
             raise LayoutError(f"{cell.source}: a {layer} shape lies outside the cell")

@@ -18,6 +18,11 @@ DEVICES = {
     "sg13_lv_pmos": {"diff": "pdiff", "cont": "pdc", "lmin": 0.13, "wmin": 0.15},
 }
 
+# Magic type of the body, least width (Rppd.a) and body length (Rppd.e)
+RESISTORS = {
+    "rppd": {"body": "pres", "wmin": 0.50, "lmin": 0.50},
+}
+
 # TOKENS
 # A gate is NET@x (x its left edge), or NET@x:w0.2 for one narrower than its strip.
 # A terminal is NET (contacted), ~NET (series junction, no contact), NET(y0:y1) (contact
@@ -55,10 +60,21 @@ class Strip:
 
 
 @dataclass
+class Resistor:
+    device: str
+    x: float          # body's lower left corner
+    y: float
+    w: float
+    l: float          # body length, along dir
+    dir: str          # "v" or "h"
+
+
+@dataclass
 class Cell:
     name: str
     width: float
     strips: list
+    resistors: list = field(default_factory=list)
     poly: list = field(default_factory=list)
     pc: list = field(default_factory=list)
     m1: list = field(default_factory=list)
@@ -100,20 +116,28 @@ def _known(path, table, keys, where):
         _fail(path, f"unknown key(s) {', '.join(extra)} in {where}")
 
 
+def _device(path, t, kinds, word, where, l_optional=False):
+    """The device name, its table of least sizes, and w and l held to them. An optional l
+    defaults to the least."""
+    device = _need(path, t, "device", where)
+    if device not in kinds:
+        _fail(path, f"{where}: unknown {word} '{device}' (known: {', '.join(kinds)})")
+    kind = kinds[device]
+    w = _num(path, f"{where} w", _need(path, t, "w", where))
+    l = t.get("l", kind["lmin"]) if l_optional else _need(path, t, "l", where)
+    l = _num(path, f"{where} l", l)
+    if w < kind["wmin"] - 1e-9:
+        _fail(path, f"{where}: w = {w} um is under the least width {kind['wmin']} um of {device}")
+    if l < kind["lmin"] - 1e-9:
+        _fail(path, f"{where}: l = {l} um is under the least length {kind['lmin']} um of {device}")
+    return device, kind, w, l
+
+
 def _strip(path, i, t):
     where = f"[[strip]] {i + 1}"
     _known(path, t, ("device", "y", "w", "l", "seq"), where)
-    device = _need(path, t, "device", where)
-    if device not in DEVICES:
-        _fail(path, f"{where}: unknown device '{device}' (known: {', '.join(DEVICES)})")
-    dev = DEVICES[device]
+    device, dev, w, l = _device(path, t, DEVICES, "device", where, l_optional=True)
     y = _num(path, f"{where} y", _need(path, t, "y", where))
-    w = _num(path, f"{where} w", _need(path, t, "w", where))
-    l = _num(path, f"{where} l", t.get("l", dev["lmin"]))
-    if w < dev["wmin"] - 1e-9:
-        _fail(path, f"{where}: w = {w} um is under the least width {dev['wmin']} um of {device}")
-    if l < dev["lmin"] - 1e-9:
-        _fail(path, f"{where}: l = {l} um is under the least length {dev['lmin']} um of {device}")
     seq = _need(path, t, "seq", where)
     if not isinstance(seq, list) or len(seq) < 3 or len(seq) % 2 == 0:
         _fail(path, f"{where}: seq must alternate terminal, gate, ..., terminal")
@@ -149,6 +173,20 @@ def _strip(path, i, t):
     return Strip(device, y, w, l, terms, gates)
 
 
+def _resistor(path, i, t):
+    where = f"[[resistor]] {i + 1}"
+    _known(path, t, ("device", "at", "w", "l", "dir"), where)
+    device, _, w, l = _device(path, t, RESISTORS, "resistor", where)
+    at = _need(path, t, "at", where)
+    if not isinstance(at, list) or len(at) != 2:
+        _fail(path, f"{where}: at must be [x, y] in um, the body's lower left corner")
+    x, y = (_num(path, f"{where} at", v) for v in at)
+    direction = _need(path, t, "dir", where)
+    if direction not in ("v", "h"):
+        _fail(path, f"{where}: dir '{direction}' is not v or h")
+    return Resistor(device, x, y, w, l, direction)
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -157,7 +195,8 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise LayoutError(f"{path}: not readable as TOML: {e}") from None
-    _known(path, data, ("kit", "cell", "width", "strip", "wiring", "pins", "labels"), "the file")
+    _known(path, data, ("kit", "cell", "width", "strip", "resistor", "wiring", "pins", "labels"),
+           "the file")
     kit = _need(path, data, "kit", "the file")
     if kit != KIT:
         _fail(path, f"kit '{kit}' is not drawn by this generator (it draws {KIT})")
@@ -173,6 +212,10 @@ def load(path):
         _fail(path, "strip must be an array of tables, [[strip]]")
     strips = [_strip(path, i, t) for i, t in enumerate(tables)]
     cell = Cell(name=name, width=width, strips=strips, source=str(path))
+    tables = data.get("resistor", [])
+    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
+        _fail(path, "resistor must be an array of tables, [[resistor]]")
+    cell.resistors = [_resistor(path, i, t) for i, t in enumerate(tables)]
     wiring = data.get("wiring", {})
     if not isinstance(wiring, dict):
         _fail(path, "wiring must be a table, [wiring]")
