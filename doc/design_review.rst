@@ -3,8 +3,8 @@ Design review
 =============
 
 This table holds the findings of the design review of the plan ("Design review of the
-plan (one round)", DR1 to DR10), the three cases of a second review of the plan and two
-findings of the review of the first two cells, each with its severity, its fix and the test
+plan (one round)", DR1 to DR10), the three cases of a second review of the plan, two
+findings of the review of the first two cells and two of oc_tspc_dffr_1, each with its severity, its fix and the test
 or run that covers it. Sections cited are those of
 "Octick cells for IHP SG13G2: architecture" unless another document is named.
 
@@ -36,9 +36,13 @@ prints it.
      - High, every s_i pulse misses its window at ff
      - ff is a central corner, and the shrinker's delay is resistor-dominated (Sect. 2).
      - Spec rows pshrink_tpw at tt, ss and ff and pshrink_tpw_mismatch (30 samples at
-       tt), with the block's own input waveform. The delay study in the shrinker's
-       datasheet (Sect. 2).
-     - Not built yet
+       tt), with the block's own input waveform (bench pshrink). The delay study,
+       ``docs/studies/pshrink-delay.md``, which the datasheet will carry.
+     - Built and passing. On the extracted layout T_pw is 1.181 / 1.321 / 1.135 ns at
+       tt / ss / ff and 1.159 to 1.244 ns over the 30 samples (``signoff run
+       signoff/central.toml``, 2026-12-20). On the schematic the kit-equivalent MOS chain
+       gave 2.071 ns at ss and 0.905 ns at ff in the same bench. Node rc is at most 6.4 mV
+       short of VDD before the next input edge.
    * - DR2, fmin sweep misses the state loss
      - A frequency sweep cannot find the loss of dynamic state, and 25 C alone misses the
        leakiest case (ff at 125 C).
@@ -67,21 +71,27 @@ prints it.
      - An own hold-glitch bench on every cell that can hold its state, with a spec row of
        0.12 V at every corner. oc_tspc_dff_1 keeps the 11-transistor form with the
        n-latch's X device at QB and CLK at the rail.
-     - Bench glitch_dff and spec row dff_hold_glitch (max 0.12 V at tt, ss and ff), run
-       by signoff on the extracted layout. Later glitch_dffr and dffr_hold_glitch, and the
-       rows of oc_xorcnt_1 and oc_div23_1.
+     - Benches glitch_dff and glitch_dffr, spec rows dff_hold_glitch and
+       dffr_hold_glitch (max 0.12 V at tt, ss and ff), run by signoff on the extracted
+       layout. Later the rows of oc_xorcnt_1 and oc_div23_1.
      - Built and passing for oc_tspc_dff_1 at 0.016 / 0.013 / 0.021 V at tt / ss / ff
        (``signoff sim signoff/central.toml glitch_dff --corner C``, extracted layout,
        commit d1255ea). The textbook n-latch order with the same sizes gave 0.027 / 0.023
-       / 0.033 V on the schematic. glitch_dffr is not built yet.
+       / 0.033 V on the schematic. oc_tspc_dffr_1 keeps the same n-latch and gave 0.016 /
+       0.013 / 0.020 V (``signoff run signoff/central.toml``, extracted layout,
+       2026-12-20).
    * - DR5, shrinker swap fault changes nothing
      - Swapping the shrinker's gate pins after an inverter leaves Y as it was, so the
        fault would not be caught.
      - Medium, a fault that cannot fail hides a gap in the checks
      - The patch exchanges the nets A and A_d ahead of any inverter, in template and
        schematic alike.
-     - Fault swap_pshrink_inputs, which must fail spec:pshrink_lead.
-     - Not built yet
+     - Fault swap_pshrink_inputs, which must fail spec:pshrink_lead. It moves the two
+       Metal1 stubs that join A and A_d to the combining logic's entry gates, and the
+       same two nets in the schematic.
+     - Built and passing, caught by ``signoff run signoff/central.toml``. On the patched
+       layout a scratch run at tt gave lead 2.567 ns and 8 pulse errors with lvs
+       passing, and the patched schematic gave 2.58 / 2.62 / 2.55 ns at tt / ss / ff.
    * - DR6, block schematic against its layout
      - The block's schematic, written from the synthesised netlist, lacks the clock and
        port buffers the flow adds, so its LVS always fails.
@@ -142,8 +152,11 @@ prints it.
        wcs 25 C (1.56 ns), wcs -40 C (1.81 ns), bcs 125 C (0.74 ns) and also bcs 25 C
        (0.94 ns), which the case did not name. rppd stays within 1.115 to 1.404 ns at all
        nine.
-     - Not built yet (pulse shrinker). The case held in the scratch run, and the rule is
-       open item project:case:rhigh_corners_cancel.
+     - Built and passing. The project's spec row pshrink_tpw_temps in
+       ``signoff/central.toml`` holds T_pw at -40, 25 and 125 C at each corner. On the
+       extracted layout it spans 1.135 to 1.386 ns. The rhigh candidate of the delay
+       study misses at wcs and -40 C (1.555 ns) and bcs and 125 C (0.858 ns) on the
+       schematic (``docs/studies/pshrink-delay.md``).
    * - Glitch with D moved after the hold time
      - A hold-glitch bench that keeps D constant misses a held Q = 0 whose D rose just
        after the edge. At the falling edge X floats up while the n-latch's clock device
@@ -196,6 +209,28 @@ prints it.
      - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
      - Not built yet (characterisation). The Liberty's open items stand in
        ``signoff/pending``.
+
+   * - Reset released near a clock edge
+     - A scratch run on the extracted oc_tspc_dffr_1 released RESET_B 20 ps apart around
+       a rising CLK edge. Q takes D cleanly when the release comes about 55 ps before the
+       edge, and stays 0 cleanly from 48 / 65 / 30 ps after it at tt / ss / ff. Between
+       those, X and QB stay between the rails for the rest of the high phase (QB 0.42 V
+       and Q 1.07 V at ss, 24 ps after the edge).
+     - Medium, a release inside the window that timing does not see can leave a false
+       level
+     - None in the cell. The characterisation measures recovery and removal of RESET_B,
+       and the Liberty carries them to the block's timing.
+     - The arcs check of signoff/central.toml, which simulates the cell at its recovery
+       and removal times. Bench reset_dffr keeps its releases 300 ps from the edges.
+     - Not built yet (characterisation). Open item project:case:dffr_release_near_edge.
+   * - Reset devices shorten retention
+     - The reset pmos on QB and on PL of oc_tspc_dffr_1 add leakage to the dynamic nodes.
+       A scratch run at ff and 125 C lost a held 1 after 314 ns with CLK low (508 ns for
+       oc_tspc_dff_1) and after 69 ns with CLK high and D dropped (96 ns).
+     - Low, about 7 MHz against the 40 MHz row
+     - None. The fmin benches park both clock phases.
+     - Bench fmin_dffr and spec row dffr_fmin.
+     - Not built yet (fmin benches). Open item central:spec:dffr_fmin.
 
 Not taken up
 ============

@@ -55,12 +55,16 @@ def read_values(text, rows, corner):
     return found
 
 
-def simulate(bench, standin, folder, names, corner=TYP, misses=False):
+def simulate(bench, standin, folder, names, corner=TYP, misses=False, rows=ROWS):
+    folder.mkdir(parents=True, exist_ok=True)
     cdl = folder / "standin.cdl"
     cdl.write_text(standin + "\n")
     out = folder / "signoff"
+
+    # no mismatch samples, which the pulse shrinker's locked rows would otherwise run
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--schematic",
-               "--corner", corner, "-j", "1", "-D", f"standin={cdl}", "--out", str(out)]
+               "--corner", corner, "--samples", "0", "-j", "1", "-D", f"standin={cdl}",
+               "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
                           stdin=subprocess.DEVNULL, timeout=GUARD_S)
     log = f"$ {' '.join(command)}\n{done.stdout}{done.stderr}"
@@ -74,12 +78,12 @@ def simulate(bench, standin, folder, names, corner=TYP, misses=False):
     values = out / "spec" / "values.csv"
     if not values.is_file():
         raise SimError(f"signoff sim left no {values}\n{log}")
-    rows = [ROWS[name] for name in names]
+    wanted = [rows[name] for name in names]
     try:
-        found = read_values(values.read_text(), rows, corner)
+        found = read_values(values.read_text(), wanted, corner)
     except SimError as error:
         raise SimError(f"{error}\n{log}") from None
-    return {name: found[ROWS[name]] for name in names}
+    return {name: found[rows[name]] for name in names}
 
 
 CSV = ("row,where,value,unit,netlist\n"
@@ -249,3 +253,124 @@ def test_glitch_no_capture_reads_vdd_of_the_corner(tmp_path):
     # 1.08 V and not the deck's own 1.2 V.
     got = simulate("glitch_dff", dff(captures=False), tmp_path, GLITCH, corner=SLOW, misses=True)
     assert got == pytest.approx({"volts_hold0": 0.0, "volts_hold1": 1.08, "volts": 1.08}, abs=1e-3)
+
+
+# PSHRINK
+# Input k rises at the kit buffer's output about 1.05 + 10 k ns. The stand-in's Y pulse k
+# starts 0.15 ns after the source edge, with 20 ps ramps, so its width at VDD/2 is exactly
+# the one given. Quiet windows run from 2.2 ns after each source edge to 0.1 ns before
+# the next.
+PSHRINK_ROWS = {
+    "tpw_ns": "pshrink_tpw", "lead_ns": "pshrink_lead", "pulse_errors": "pshrink_count",
+    "tpw_min_ns": "standin_tpw_min", "tpw_max_ns": "standin_tpw_max",
+    "crossings": "standin_pshrink_crossings", "stray": "standin_pshrink_stray",
+}
+PSHRINK = ["tpw_ns", "tpw_min_ns", "tpw_max_ns", "pulse_errors"]
+
+
+def pshrink(widths, start=0.15, bumps=()):
+    # A width of None leaves that pulse out. start is one for all pulses or one a pulse.
+    # A bump (ns, V) is a 0.3 ns plateau.
+    starts = start if isinstance(start, list) else [start] * len(widths)
+    pulses = [(1.0 + 10 * k + s, w, 1.2) for k, (w, s) in enumerate(zip(widths, starts))
+              if w is not None]
+    pulses += [(t, 0.3, volts) for t, volts in bumps]
+    corners = [(0.0, 0.0)]
+    for t, w, level in sorted(pulses):
+        corners += [(t - 0.01, 0.0), (t + 0.01, level), (t + w - 0.01, level), (t + w + 0.01, 0.0)]
+    text = " ".join(f"{t:.4f}n {v:g}" for t, v in corners)
+
+    # rc is held at VDD for the bench's recovery probes
+    return f".subckt oc_pshrink_1 A Y VDD VSS\nVY Y VSS PWL({text})\nRRC rc VDD 1k\n.ends"
+
+
+def shrink(folder, standin, names=PSHRINK, misses=False):
+    return simulate("pshrink", standin, folder, names, misses=misses, rows=PSHRINK_ROWS)
+
+
+@ngspice
+def test_pshrink_exact_widths_and_lead(tmp_path):
+    got = shrink(tmp_path, pshrink([1.25] * 8), PSHRINK + ["lead_ns"])
+    assert got["tpw_ns"] == pytest.approx(1.25, abs=1e-3)
+    assert got["pulse_errors"] == 0
+
+    # 0.15 ns from the source, less the kit buffer's delay
+    assert 0.05 < got["lead_ns"] < 0.15
+
+
+# The width farther from 1.25 ns is judged, whether it is the narrowest or the widest.
+@ngspice
+@pytest.mark.parametrize("narrow, wide, judged", [(1.10, 1.45, 1.45), (1.05, 1.40, 1.05)],
+                         ids=["wide_farther", "narrow_farther"])
+def test_pshrink_judges_the_width_farther_from_nominal(tmp_path, narrow, wide, judged):
+    widths = [1.25, 1.25, narrow, 1.25, 1.25, wide, 1.25, 1.25]
+    got = shrink(tmp_path, pshrink(widths))
+    assert got == pytest.approx({"tpw_ns": judged, "tpw_min_ns": narrow, "tpw_max_ns": wide,
+                                 "pulse_errors": 0}, abs=1e-3)
+
+
+# The largest lead is judged, in either order of the two late pulses.
+@ngspice
+@pytest.mark.parametrize("third, sixth", [(0.35, 0.25), (0.25, 0.35)],
+                         ids=["third_latest", "sixth_latest"])
+def test_pshrink_judges_the_largest_lead(tmp_path, third, sixth):
+    starts = [0.15, 0.15, third, 0.15, 0.15, sixth, 0.15, 0.15]
+    nominal = shrink(tmp_path / "nominal", pshrink([1.25] * 8), ["lead_ns"])["lead_ns"]
+    got = shrink(tmp_path / "late", pshrink([1.25] * 8, start=starts), ["lead_ns"], misses=True)
+    assert got["lead_ns"] == pytest.approx(nominal + 0.20, abs=1e-3)
+
+
+@ngspice
+@pytest.mark.parametrize("widths, bumps, errors", [
+    ([1.25] * 4 + [None] + [1.25] * 3, (), 1),
+    # an extra pulse in a quiet window is one crossing too many and one stray window
+    ([1.25] * 8, [(36.0, 1.2)], 2),
+    # 10 % of VDD is 0.12 V
+    ([1.25] * 8, [(36.0, 0.13)], 1),
+    ([1.25] * 8, [(36.0, 0.11)], 0),
+], ids=["missing", "extra", "bump_0.13", "bump_0.11"])
+def test_pshrink_counts_pulses(tmp_path, widths, bumps, errors):
+    got = shrink(tmp_path, pshrink(widths, bumps=bumps), ["pulse_errors"], misses=errors > 0)
+    assert got["pulse_errors"] == errors
+
+
+@ngspice
+def test_pshrink_pulse_on_the_falling_edge(tmp_path):
+    # the swap fault's output: 1.0 ns pulses 0.1 ns after the input falls
+    got = shrink(tmp_path, pshrink([1.0] * 8, start=2.6), ["lead_ns", "pulse_errors", "stray"],
+                 misses=True)
+    assert 2.5 < got["lead_ns"] < 2.6
+    assert got["pulse_errors"] == 8 and got["stray"] == 8
+
+
+# RESET_DFFR
+# The stand-in's Q follows the Verilog model: each change (ns) of the model's Q, 50 ps after
+# the CLK edge or RESET_B fall that makes it. Its low and high levels move the 23
+# checkpoints (8 high, 15 low) either side of their 10 % limits.
+RESET_ROWS = {"errors": "standin_reset_errors", "errors_high": "standin_reset_errors_high",
+              "errors_low": "standin_reset_errors_low"}
+Q_CHANGES = [1.05, 3.9, 13.05, 13.9, 17.05, 19.6, 21.05, 23.6, 29.05, 33.05, 37.05, 38.5,
+             41.05, 43.6, 45.05]
+
+
+def dffr(low=0.0, high=1.2):
+    corners, level = [(0.0, low)], low
+    for t in Q_CHANGES:
+        level = high if level == low else low
+        corners += [(t - 0.01, corners[-1][1]), (t + 0.01, level)]
+    text = " ".join(f"{t:.4f}n {v:g}" for t, v in corners)
+    return f".subckt oc_tspc_dffr_1 D CLK RESET_B Q VDD VSS\nVQ Q VSS PWL({text})\n.ends"
+
+
+@ngspice
+@pytest.mark.parametrize("low, high, errors_low, errors_high", [
+    (0.0, 1.2, 0, 0),
+    (0.11, 1.2, 0, 0),
+    (0.13, 1.2, 15, 0),
+    (0.0, 1.09, 0, 0),
+    (0.0, 1.07, 0, 8),
+], ids=["model", "low_0.11", "low_0.13", "high_1.09", "high_1.07"])
+def test_reset_checkpoints(tmp_path, low, high, errors_low, errors_high):
+    got = simulate("reset_dffr", dffr(low, high), tmp_path, list(RESET_ROWS), rows=RESET_ROWS)
+    assert got == {"errors": errors_low + errors_high, "errors_low": errors_low,
+                   "errors_high": errors_high}

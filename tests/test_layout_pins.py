@@ -40,9 +40,16 @@ def test_least_of_the_orientations():
 
 
 # CELLS
-def test_product_cells_keep_the_rule():
-    for name in ("oc_tspc_dff_1", "oc_tspc_div2_1"):
-        assert shapes(load(ROOT / "cells" / name / f"{name}.toml"))
+PRODUCT = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+
+
+def test_every_central_cell_is_a_product_cell():
+    assert {"oc_tspc_dff_1", "oc_tspc_dffr_1", "oc_tspc_div2_1", "oc_pshrink_1"} <= set(PRODUCT)
+
+
+@pytest.mark.parametrize("name", PRODUCT)
+def test_product_cells_keep_the_rule(name):
+    assert shapes(load(ROOT / "cells" / name / f"{name}.toml"))
 
 
 def edit_pad(project, right):

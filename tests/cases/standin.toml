@@ -4,7 +4,7 @@ include = "signoff/central.limits.toml"
 standin = ""                    # the stand-in CDL, given with -D standin=FILE
 
 [library]
-cells = ["oc_tspc_div2_1", "oc_tspc_dff_1"]
+cells = ["oc_tspc_div2_1", "oc_tspc_dff_1", "oc_tspc_dffr_1", "oc_pshrink_1"]
 layout = ""
 schematic = "$standin"
 
@@ -16,6 +16,16 @@ ports = "CLK Q VDD VSS"
 name = "oc_tspc_dff_1"
 ports = "D CLK Q VDD VSS"
 
+[[cell]]
+name = "oc_tspc_dffr_1"
+ports = "D CLK RESET_B Q VDD VSS"
+
+[[cell]]
+name = "oc_pshrink_1"
+ports = "A Y VDD VSS"
+bench = "pshrink"
+reason = "a stand-in with no logic"
+
 [[bench]]
 name = "div2_400"
 deck = "benches/div2_400.sp"
@@ -23,6 +33,14 @@ deck = "benches/div2_400.sp"
 [[bench]]
 name = "glitch_dff"
 deck = "benches/glitch_dff.sp"
+
+[[bench]]
+name = "reset_dffr"
+deck = "benches/reset_dffr.sp"
+
+[[bench]]
+name = "pshrink"
+deck = "benches/pshrink.sp"
 
 # READOUTS
 # These rows only copy partial figures into values.csv for the tests. Every figure a run can
@@ -68,3 +86,52 @@ figure = "glitch_dff.f1max"
 min = -10
 unit = "V"
 cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_tpw_min"
+figure = "pshrink.tpw_min_ns"
+min = -10
+unit = "ns"
+cell = "oc_pshrink_1"
+
+[[spec]]
+name = "standin_tpw_max"
+figure = "pshrink.tpw_max_ns"
+min = -10
+unit = "ns"
+cell = "oc_pshrink_1"
+
+[[spec]]
+name = "standin_pshrink_crossings"
+figure = "pshrink.crossings"
+min = -10
+unit = "count"
+cell = "oc_pshrink_1"
+
+[[spec]]
+name = "standin_pshrink_stray"
+figure = "pshrink.stray"
+min = -10
+unit = "count"
+cell = "oc_pshrink_1"
+
+[[spec]]
+name = "standin_reset_errors"
+figure = "reset_dffr.errors"
+min = -10
+unit = "checkpoints"
+cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_reset_errors_high"
+figure = "reset_dffr.errors_high"
+min = -10
+unit = "checkpoints"
+cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_reset_errors_low"
+figure = "reset_dffr.errors_low"
+min = -10
+unit = "checkpoints"
+cell = "oc_tspc_dffr_1"

@@ -16,16 +16,28 @@ and is smaller than the kit's nearest cell.
 | cell | function | size | area | nearest kit cell |
 |---|---|---|---|---|
 | oc_tspc_dff_1 | positive-edge D flip-flop (D CLK Q), TSPC, 11 transistors | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbpq_1, 48.99 um2 (it has a reset) |
+| oc_tspc_dffr_1 | the same with asynchronous active-low reset (D CLK RESET_B Q), 14 transistors | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbpq_1, 48.99 um2 |
 | oc_tspc_div2_1 | divide-by-two (CLK Q), no reset, starts from QB = VDD | 10 sites, 4.80 x 3.78 um | 18.14 um2 | sg13g2_dfrbp_1 with QN fed back, 52.62 um2 |
+| oc_pshrink_1 | pulse shrinker (A Y): one pulse of T_pw = 1.25 ns on each rising edge of A, Y = A AND NOT A_d with an rppd RC delay | 44 sites, 21.12 x 3.78 um | 79.83 um2 | 4 x sg13g2_dlygate4sd3_1 + sg13g2_nor2b_1, 74.4 um2 |
 
-Both cells are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and
-pass signoff's drc, abutment, lvs, pex, lef, original and logic checks. The benches on the
-extracted layout (`signoff run signoff/central.toml` in the timed CI run at commit 1df14d4,
-`build/signoff/central/spec/values.csv`) gave these figures:
+The cells are drawn in Metal1 and GatPoly only, with the kit's rails and well ties, and
+pass signoff's drc, abutment, lvs, pex, lef, original and logic checks (the pulse shrinker's
+logic check is stood in for by its bench). The pulse shrinker's delay resistor is rppd,
+drawn as ten straight segments, and the generator adds the EXTBlock that Magic leaves out.
+Its area misses the 32.7 um2 goal, and the delay study (`docs/studies/pshrink-delay.md`)
+gives the reason. The benches on the extracted layout (`signoff run signoff/central.toml`,
+2026-12-20, `build/signoff/central/spec/values.csv`) gave these figures:
 
 - A held Q of oc_tspc_dff_1 leaves its rail by at most 0.016 / 0.013 / 0.021 V at tt / ss /
-  ff (limit 0.12 V).
+  ff, and of oc_tspc_dffr_1 by 0.016 / 0.013 / 0.020 V (limit 0.12 V).
+- oc_tspc_dffr_1's Q follows its Verilog model at all 23 checkpoints of bench reset_dffr
+  (reset asserted in either clock phase, released in either phase and 300 ps either side
+  of a rising edge) at each corner.
 - oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each corner.
+- oc_pshrink_1 gives T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
+  -40, 25 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
+  samples at tt (limits 0.972 to 1.528 ns). Its lead is at most 0.178 ns (limit 0.278 ns),
+  with no missing or extra pulse.
 
 Signal pins are placed for the router's Via1 landing pads (0.29 x 0.21 um, either
 orientation). Two pads centred anywhere on two different pins and on Metal2 tracks 0.42 um
@@ -59,6 +71,7 @@ accepts PASS and OPEN and fails on anything else.
 | ngspice | signoff's benches and, later, the characterisation |
 | klayout | the kit's DRC deck, run by signoff. Its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
+| iverilog | a pytest runs the pulse shrinker's Verilog model in it |
 | python3 >= 3.11 | the generator and the tests (jinja2 and pytest from `requirements.txt`, klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -89,16 +102,17 @@ Entries marked **now** exist, and those marked **later** are planned.
 
 ```
 README.md Makefile pyproject.toml requirements.txt .gitignore .ci/run    now
-cells/NAME/{NAME.cdl, NAME.toml}    schematic and generator parameters    now: oc_tspc_dff_1, oc_tspc_div2_1
+cells/NAME/{NAME.cdl, NAME.toml}    schematic and generator parameters    now: the four central cells
 layout/templates/*.tcl.j2           Magic Tcl templates                   now
 octick/layout/                      the layout generator                  now
 octick/{characterise, views, block, sheets}/                              later
-benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff
+benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff, glitch_dffr, reset_dffr, pshrink
 benches/char/                       characterisation decks                later
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
-verilog/                            Verilog models                        now (specify delays later)
+verilog/                            Verilog models                        now (specify delays later; oc_pshrink_1's one-shot takes its run's figures)
 lib/                                Liberty, oc_central_CORNER.lib, oc_library_CORNER.lib   later
 doc/design_review.rst               review findings with their tests      now
+docs/studies/                       design studies, with their inputs      now: pshrink-delay
 docs/datasheets/                    datasheets                            later
 block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
 signoff/central.toml, central.limits.toml (locked), pending              now
