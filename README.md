@@ -86,13 +86,13 @@ cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
 |---|---|---|---|
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, 2026-12-19 | 4 min 5 s | 5 min 29 s | 3e1fa91 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 6 min 2 s | 7 min 41 s | 1df14d4 |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 10 min 12 s | 16 min 14 s | 731ae94 |
 
-The run at 1df14d4 built the two cells in seconds and ran `signoff run
-signoff/central.toml`, whose faults check reported 49 s, with the lock check passing
-against the copy beside the clone (the run at 3e1fa91 had none, so its lock check was not
-applicable). pytest took 192 s for 80 tests, most of it
-the 14 bench-deck cases that each run a stand-in through `signoff sim` (about 10 to 20 s a
-run, against 5 to 12 s when the tests ran ngspice themselves at 3e1fa91). No
+The run at 731ae94 built the four central cells and ran `signoff run signoff/central.toml`.
+Its logic and spec groups, which signoff runs together, reported 331 s. The spec group now
+holds the pulse shrinker's bench at 9 temperature cases and 30 mismatch samples. The faults
+check reported 36 s for three faults, and the lock check passed against the copy beside the
+clone. pytest took 231 s for 127 tests, of which 29 run a stand-in through `signoff sim`. No
 characterisation or block exists yet, so the budget's large shares (characterisation 40,
 block 10 core-minutes) are not yet spent.
 

@@ -25,7 +25,7 @@ the capacitor gates.
 | candidate | delay element | area |
 |---|---|---|
 | rppd (chosen) | 10 segments of 0.5 x 1.8 um, 10.54 kohm at tt, nmos 4.0 um and pmos 6.0 um of 0.95 um gates | 79.83 um2 drawn (44 sites) |
-| rhigh | 2 segments of 0.5 x 1.8 um, 12.36 kohm at tt, the same capacitors with 0.81 um gates | about 23 sites (41.7 um2), estimated, not drawn |
+| rhigh | 2 segments of 0.5 x 1.8 um, 12.36 kohm at tt, the same capacitors with 0.81 um gates | about 23 sites (41.7 um2), a hand estimate from the spacing rules, not drawn |
 | MOS only | 4 x sg13g2_dlygate4sd3_1 + sg13g2_nor2b_1 | 74.4 um2 (the kit's Liberty areas) |
 
 A segment of rppd is 260 ohm/sq over 1.8 / 0.512 squares (the model widens the body by
