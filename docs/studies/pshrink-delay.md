@@ -50,8 +50,9 @@ plain ngspice (a scratch harness, not committed). The chosen sizes give 1.16 on 
 Each figure is from `signoff sim docs/studies/pshrink-delay/study.toml pshrink --schematic
 --corner C --samples 0 --at temp=-40,25,125 -j 2 -D schematic=FILE`, where FILE is the cell's
 CDL for rppd and `docs/studies/pshrink-delay/{rhigh,mos_dly4}.cdl` for the others. The
-mismatch figures are from the same command at typ_1p20V_25C with `--samples 30` (seeds 1 to
-30). All runs were made on 2026-12-20 with the files of this change.
+mismatch figures are from `signoff sim docs/studies/pshrink-delay/study.toml pshrink
+--schematic --corner typ_1p20V_25C --samples 30 -j 2 -D schematic=FILE` (seeds 1 to 30). All
+runs were made on 2026-12-20 with the devices of the committed files.
 
 T_pw in ns. Each corner keeps its process, supply and resistor and capacitor models, and
 only the temperature changes.
@@ -79,8 +80,9 @@ only the temperature changes.
 
 Node recovery is the drop of rc below VDD just before the next rising edge of A (the input is
 2.5 ns high every 10 ns). For rppd it is 2.3 mV at tt 25 C and at most 4.9 mV (ss, 125 C) in
-the nine cases, and rc falls to no less than 0.12 V while A is high (the run logs' rc_low_min). The rhigh runs were made
-before the bench printed this figure, and the MOS chain has no RC node.
+the nine cases, and rc falls to no less than 0.12 V while A is high (rc_low_min in the run
+logs). The rhigh runs were made before the bench printed this figure, and the MOS chain has
+no RC node.
 
 ## Results on the extracted layout
 
@@ -100,11 +102,11 @@ below 1.528 ns. The lead stays under 0.18 ns.
 
 ## Choice
 
-We use rppd. It is the only candidate that holds every case, with a third of rhigh's
+We use rppd. It is the only candidate that holds every case, with less than half of rhigh's
 mismatch. It costs area: the ten segments take 7.42 um of the cell's 21.12 um, with 0.40 um
 of clearance to diffusion and unrelated poly, and the squaring inverter with the rc gate
-capacitance 9.5 um. The
-cell is 79.83 um2, 2.4 times the 32.7 um2 goal and 7 % over the MOS-only kit equivalent.
+capacitance 9.5 um. The cell is 79.83 um2, 2.4 times the 32.7 um2 goal and 7 % over the
+MOS-only kit equivalent.
 The goal stays open in `signoff/pending`.
 
 Open points:
