@@ -4,8 +4,8 @@ Design review
 
 This table holds the findings of the design review of the plan ("Design review of the
 plan (one round)", DR1 to DR10), the three cases of a second review of the plan, two
-findings of the review of the first two cells and two of oc_tspc_dffr_1, each with its severity, its fix and the test
-or run that covers it. Sections cited are those of
+findings of the review of the first two cells and two of oc_tspc_dffr_1, each with its
+severity, its fix and the test or run that covers it. Sections cited are those of
 "Octick cells for IHP SG13G2: architecture" unless another document is named.
 
 The second review's cases were found by reading the plan and the specification. Each was
@@ -62,8 +62,9 @@ prints it.
      - ``taskset -c 0,1 .ci/run`` timed on a fresh clone with an empty HOME, against 120
        core-minutes (Sect. 6). The figure and its commit are in the README, section "CI
        time".
-     - Built and passing for the first two cells (README). No characterisation or block
-       exists yet, so the budget is not yet tested where it is tight.
+     - Built and passing for the four central cells: 16 min 14 s of core time at
+       731ae94 (README). No characterisation or block exists yet, so the budget is not
+       yet tested where it is tight.
    * - DR4, TSPC hold glitch
      - A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge. Neither
        signoff's logic check (settled levels) nor arcs (switching outputs) sees it.

@@ -1,11 +1,8 @@
-import csv
-import io
-import math
 import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, ValuesError, read_values
 
 ngspice = pytest.mark.ngspice
 
@@ -26,33 +23,8 @@ ROWS = {
 }
 
 
-class SimError(Exception):
+class SimError(ValuesError):
     pass
-
-
-# VALUES.CSV READER
-
-def read_values(text, rows, corner):
-    table = csv.DictReader(io.StringIO(text))
-    if not {"row", "where", "value"} <= set(table.fieldnames or ()):
-        raise SimError(f"values.csv has no row, where and value columns: {table.fieldnames}")
-    found = {}
-    for line in table:
-        row = line["row"]
-        if row not in rows or line["where"] != corner:
-            continue
-        if row in found:
-            raise SimError(f"{row} is in values.csv twice at {corner}")
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value):
-            raise SimError(f"{row} = {line['value']!r} in values.csv is not a number")
-        found[row] = value
-    if missing := [row for row in rows if row not in found]:
-        raise SimError(f"values.csv has no {', '.join(missing)} at {corner}")
-    return found
 
 
 def simulate(bench, standin, folder, names, corner=TYP, misses=False, rows=ROWS):
@@ -81,7 +53,7 @@ def simulate(bench, standin, folder, names, corner=TYP, misses=False, rows=ROWS)
     wanted = [rows[name] for name in names]
     try:
         found = read_values(values.read_text(), wanted, corner)
-    except SimError as error:
+    except ValuesError as error:
         raise SimError(f"{error}\n{log}") from None
     return {name: found[rows[name]] for name in names}
 
@@ -108,7 +80,7 @@ def test_reader_reads_rows():
     ("", ["div2_toggle_400"], TYP, "columns"),
 ], ids=["missing_row", "other_corner", "garbled", "nan", "short_line", "twice", "empty"])
 def test_reader_refuses(text, rows, corner, message):
-    with pytest.raises(SimError, match=message):
+    with pytest.raises(ValuesError, match=message):
         read_values(text, rows, corner)
 
 

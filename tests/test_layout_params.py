@@ -6,15 +6,7 @@ from octick.layout import LayoutError
 from octick.layout.build import build
 from octick.layout.params import load
 
-from conftest import case_toml
-
-
-def edit(project, old, new):
-    """Change one line of the test cell's parameters; the old text must be there."""
-    path = case_toml(project)
-    text = path.read_text()
-    assert old in text, old
-    path.write_text(text.replace(old, new, 1))
+from conftest import case_toml, edit
 
 
 def refused(project, pattern):

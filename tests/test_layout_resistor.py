@@ -5,16 +5,9 @@ from octick.layout.build import build
 from octick.layout.geometry import resistor_shapes
 from octick.layout.params import Resistor, load
 
-from conftest import case_toml
+from conftest import case_toml, edit
 
 CASE = "oc_case_res"
-
-
-def edit(project, old, new):
-    path = case_toml(project, CASE)
-    text = path.read_text()
-    assert old in text, old
-    path.write_text(text.replace(old, new, 1))
 
 
 # A vertical segment of a probe cell that passed the kit's DRC and signoff's lvs
@@ -57,14 +50,14 @@ def test_case_loads(case_project):
 ], ids=["w_under_least", "l_under_least", "unknown_device", "bad_dir", "no_at", "short_at",
         "garbled_table", "garbled_toml"])
 def test_refused(case_project, old, new, message):
-    edit(case_project, old, new)
+    edit(case_project, old, new, CASE)
     with pytest.raises(LayoutError, match=message):
         build(CASE, root=case_project)
     assert not (case_project / f"build/gds/{CASE}.gds").exists()
 
 
 def test_least_width_and_length_pass(case_project):
-    edit(case_project, "l = 1.30", "l = 0.50")
+    edit(case_project, "l = 1.30", "l = 0.50", CASE)
     (r,) = load(case_toml(case_project, CASE)).resistors
     assert (r.w, r.l) == (0.50, 0.50)
 
@@ -91,10 +84,7 @@ def test_extblock_encloses_body_and_heads(case_project):
         [0.16, 0.37, 2.68, 1.23]
 
 
-def test_cell_without_resistor_has_no_extblock():
-    from conftest import ROOT
-    gds = ROOT / "build/gds/oc_tspc_dff_1.gds"
-    if not gds.is_file():
-        build("oc_tspc_dff_1")
-    block, _ = region(gds, (111, 0))
+def test_cell_without_resistor_has_no_extblock(case_project):
+    build("oc_case_inv", root=case_project)
+    block, _ = region(case_project / "build/gds/oc_case_inv.gds", (111, 0))
     assert block.is_empty()

@@ -1,10 +1,10 @@
-import csv
-import io
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ValuesError, read_values
 
 MODEL = ROOT / "verilog" / "oc_pshrink_1.v"
 VALUES = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
@@ -35,19 +35,8 @@ def model_times(text):
 
 def run_figures(text):
     """Typical figures of the layout's run, by model parameter."""
-    found = {}
-    for line in csv.DictReader(io.StringIO(text)):
-        for name, row in ROWS.items():
-            if line.get("row") == row and line.get("where") == TYP and line.get("netlist") == "layout":
-                if name in found:
-                    raise ModelError(f"{row} is in values.csv twice at {TYP}")
-                try:
-                    found[name] = float(line["value"])
-                except (TypeError, ValueError):
-                    raise ModelError(f"{row} = {line['value']!r} is not a number") from None
-    if missing := [ROWS[n] for n in ROWS if n not in found]:
-        raise ModelError(f"values.csv has no {', '.join(missing)} at {TYP} on the layout")
-    return found
+    found = read_values(text, list(ROWS.values()), TYP, netlist="layout")
+    return {name: found[row] for name, row in ROWS.items()}
 
 
 # THE COMMITTED MODEL AGAINST THE LAST SIGN-OFF RUN
@@ -94,14 +83,9 @@ def test_figures_read_from_the_layout_row_only():
     assert run_figures(text) == {"WIDTH": 1.262, "LEAD": 0.061}
 
 
-@pytest.mark.parametrize("text, message", [
-    (CSV_HEAD + f"pshrink_tpw,{TYP},1.262,ns,layout\n", "no pshrink_lead"),
-    (CSV_HEAD, "no pshrink_lead, pshrink_tpw"),
-    (CSV_HEAD + f"pshrink_tpw,{TYP},nan?,ns,layout\npshrink_lead,{TYP},0.06,ns,layout\n", "not a number"),
-    (CSV_HEAD + f"pshrink_tpw,{TYP},1.2,ns,layout\n" * 2, "twice"),
-], ids=["one_missing", "empty", "garbled", "twice"])
-def test_figures_refused(text, message):
-    with pytest.raises(ModelError, match=message):
+def test_figures_refused_without_the_layout_row():
+    text = CSV_HEAD + f"pshrink_tpw,{TYP},1.262,ns,layout\npshrink_lead,{TYP},0.061,ns,schematic\n"
+    with pytest.raises(ValuesError, match="no pshrink_lead at typ_1p20V_25C on the layout"):
         run_figures(text)
 
 
@@ -125,8 +109,6 @@ endmodule
 
 
 def test_model_pulses_in_icarus(tmp_path):
-    import shutil
-    import subprocess
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
     (tmp_path / "bench.v").write_text(BENCH)

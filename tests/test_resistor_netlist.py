@@ -15,12 +15,14 @@ class NetlistError(Exception):
 
 
 def resistors(text):
-    """Bulk, w and l (um) of every rppd instance. Magic writes ports in lower case."""
+    """Bulk, w and l (um) of every rppd instance."""
     found = Counter()
     for _, _, bulk, params in RPPD.findall(text):
-        sizes = dict(re.findall(r"(\w+)=(\S+)", params))
+        sizes = {key: value.lower() for key, value in re.findall(r"(\w+)=(\S+)", params)}
         try:
-            w, l = (float(sizes[key].lower().rstrip("u")) for key in ("w", "l"))
+            if not (sizes["w"].endswith("u") and sizes["l"].endswith("u")):
+                raise ValueError
+            w, l = (float(sizes[key][:-1]) for key in ("w", "l"))
         except (KeyError, ValueError):
             raise NetlistError(f"an rppd without a readable w and l in um: {params.strip()!r}") from None
         found[(bulk.upper(), round(w, 3), round(l, 3))] += 1
@@ -53,8 +55,9 @@ def test_reader_sees_a_changed_resistor(changed):
     assert resistors("XR1 a b VDD rppd w=0.5u l=1.8u") != resistors(changed)
 
 
-@pytest.mark.parametrize("line", ["XR1 a b VDD rppd w=0.5u", "XR1 a b VDD rppd w=0.5u l=1.8.0u"],
-                         ids=["no_l", "garbled_l"])
+@pytest.mark.parametrize("line", ["XR1 a b VDD rppd w=0.5u", "XR1 a b VDD rppd w=0.5u l=1.8.0u",
+                                  "XR1 a b VDD rppd w=0.5u l=1800n"],
+                         ids=["no_l", "garbled_l", "other_unit"])
 def test_reader_refuses(line):
     with pytest.raises(NetlistError, match="readable w and l"):
         resistors(line)

@@ -1,7 +1,7 @@
 import math
 
 from . import LayoutError
-from .params import DEVICES, RESISTORS, ROW_H
+from .params import DEVICES, GRID, RESISTORS, ROW_H
 
 # KIT LAYOUT RULES (um)
 CONT = 0.16          # Cnt.a
@@ -27,7 +27,7 @@ RAILS = ("VDD", "VSS")
 
 
 def _r(v):
-    return round(round(v / 0.005) * 0.005, 3)
+    return round(round(v / GRID) * GRID, 3)
 
 
 def rect(layer, x1, y1, x2, y2):

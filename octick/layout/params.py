@@ -116,6 +116,13 @@ def _known(path, table, keys, where):
         _fail(path, f"unknown key(s) {', '.join(extra)} in {where}")
 
 
+def _tables(path, data, key, required):
+    tables = _need(path, data, key, "the file") if required else data.get(key, [])
+    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
+        _fail(path, f"{key} must be an array of tables, [[{key}]]")
+    return tables
+
+
 def _device(path, t, kinds, word, where, l_optional=False):
     """The device name, its table of least sizes, and w and l held to them. An optional l
     defaults to the least."""
@@ -207,15 +214,10 @@ def load(path):
     sites = width / SITE_W
     if width <= 0 or abs(sites - round(sites)) > 1e-6:
         _fail(path, f"width = {width} um is not a multiple of the {SITE_W} um CoreSite")
-    tables = _need(path, data, "strip", "the file")
-    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
-        _fail(path, "strip must be an array of tables, [[strip]]")
-    strips = [_strip(path, i, t) for i, t in enumerate(tables)]
+    strips = [_strip(path, i, t) for i, t in enumerate(_tables(path, data, "strip", True))]
     cell = Cell(name=name, width=width, strips=strips, source=str(path))
-    tables = data.get("resistor", [])
-    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
-        _fail(path, "resistor must be an array of tables, [[resistor]]")
-    cell.resistors = [_resistor(path, i, t) for i, t in enumerate(tables)]
+    cell.resistors = [_resistor(path, i, t)
+                      for i, t in enumerate(_tables(path, data, "resistor", False))]
     wiring = data.get("wiring", {})
     if not isinstance(wiring, dict):
         _fail(path, "wiring must be a table, [wiring]")
