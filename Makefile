@@ -7,6 +7,10 @@ CELLS := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEFS  := $(CELLS:%=lef/%.lef)
 
+# characterised, and in Liberty
+CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+CHAR_CELLS := oc_tspc_dff_1 oc_tspc_dffr_1 oc_tspc_div2_1
+
 # shared by every layout
 TEMPLATES := $(wildcard layout/templates/*.j2)
 GENERATOR := $(wildcard octick/layout/*.py)
@@ -20,7 +24,7 @@ SHELL := bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-.PHONY: all gds lef extract signoff pytest test clean
+.PHONY: all gds lef extract char views lib verilog area signoff pytest test clean
 
 all: gds lef
 
@@ -49,6 +53,57 @@ lef/%.lef: build/gds/%.gds
 	@test -s build/lef/$*.lef || { echo "make: $< was built but build/lef/$*.lef is missing" >&2; exit 1; }
 	cp build/lef/$*.lef $@
 
+# CHARACTERISATION
+
+CHAR_SOURCES := $(wildcard octick/characterise/*.py) $(wildcard benches/char/*.j2) signoff/central.limits.toml
+EXTRACTED    := $(CHAR_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/central.toml --out build/signoff/extract-$* $*
+
+# every cell at every corner, one ngspice session each, on every core
+char: build/char/.done
+build/char/.done: $(EXTRACTED) $(CHAR_SOURCES) | $(PYDEPS)
+	$(PYTHON) -m octick.characterise
+	@touch $@
+
+# VIEWS
+
+CHAR_GDS    := $(CHAR_CELLS:%=build/gds/%.gds)
+VIEWS       := $(wildcard octick/views/*.py)
+BUILT_LIBS  := $(CORNERS:%=build/lib/oc_central_%.lib)
+TYPICAL_LIB := build/lib/oc_central_typ_1p20V_25C.lib
+MODELS      := $(CHAR_CELLS:%=build/verilog/%.v)
+
+views: $(BUILT_LIBS) $(MODELS) build/docs/area.md
+
+# Like lef, these copy the built views over the committed ones, and `make test` runs none
+# of them.
+lib: $(CORNERS:%=lib/oc_central_%.lib)
+verilog: $(CHAR_CELLS:%=verilog/%.v)
+area: docs/area.md
+
+# The views read build/lef, which signoff's rebuilt check holds equal to lef/.
+$(BUILT_LIBS): build/lib/oc_central_%.lib: build/char/.done $(CHAR_GDS) $(VIEWS) | $(PYDEPS)
+	$(PYTHON) -m octick.views liberty --lef build/lef --corner $*
+
+$(MODELS) &: $(TYPICAL_LIB) $(VIEWS) | $(PYDEPS)
+	$(PYTHON) -m octick.views verilog
+
+build/docs/area.md: $(GDS) $(VIEWS) | $(PYDEPS)
+	$(PYTHON) -m octick.views area --lef build/lef
+
+lib/%.lib: build/lib/%.lib
+	@mkdir -p $(dir $@)
+	cp $< $@
+
+# oc_pshrink_1's model is written by hand
+verilog/oc_tspc_%.v: build/verilog/oc_tspc_%.v
+	cp $< $@
+
+docs/area.md: build/docs/area.md
+	cp $< $@
+
 # SIGN-OFF
 
 # flat netlists in build/extracted/
@@ -73,6 +128,7 @@ pytest: | $(PYDEPS)
 # in order, stopping at the first failure, whatever -j says
 test:
 	$(MAKE) gds
+	$(MAKE) views
 	$(MAKE) signoff
 	$(MAKE) pytest
 

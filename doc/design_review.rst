@@ -5,7 +5,8 @@ Design review
 This table holds the findings of the design review of the plan ("Design review of the
 plan (one round)", DR1 to DR10), the three cases of a second review of the plan, two
 findings of the review of the first two cells and two of oc_tspc_dffr_1, each with its
-severity, its fix and the test or run that covers it. Sections cited are those of
+severity, its fix and the test or run that covers it. A second table holds what the
+characterisation found. Sections cited are those of
 "Octick cells for IHP SG13G2: architecture" unless another document is named.
 
 The second review's cases were found by reading the plan and the specification. Each was
@@ -63,8 +64,8 @@ prints it.
        core-minutes (Sect. 6). The figure and its commit are in the README, section "CI
        time".
      - Built and passing for the four central cells: 16 min 14 s of core time at
-       731ae94 (README). No characterisation or block exists yet, so the budget is not
-       yet tested where it is tight.
+       731ae94 (README). The characterisation alone took 38 min 16 s of core time under
+       ``taskset -c 0,1`` against its share of 40 (README). The block is not built yet.
    * - DR4, TSPC hold glitch
      - A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge. Neither
        signoff's logic check (settled levels) nor arcs (switching outputs) sees it.
@@ -117,7 +118,9 @@ prints it.
      - lib/oc_central_CORNER.lib and lib/oc_library_CORNER.lib.
      - The models group (logic, liberty, arcs) of signoff/central.toml and
        signoff/library.toml.
-     - Not built yet
+     - Built for the central cells: lib/oc_central_CORNER.lib holds oc_tspc_dff_1,
+       oc_tspc_dffr_1 and oc_tspc_div2_1 only, and signoff/central.toml reads it. The
+       library's file waits for its cells.
    * - DR9, decoder swap in a netlist only
      - A decoder swap planted in a netlist is invisible to the extracted bench, and block
        mismatch runs would overrun the budget.
@@ -208,8 +211,10 @@ prints it.
      - None in the cell. The characterisation measures hold, the Liberty carries it, and
        the datasheet states the skew it allows.
      - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
-     - Not built yet (characterisation). The Liberty's open items stand in
-       ``signoff/pending``.
+     - Built. The hold of D rising at the sharpest CLK and D is 49 / 84 / 32 ps at tt / ss
+       / ff, and up to 446 ps at tt with slow D and CLK (``make char``, 2026-12-20). The
+       arcs check simulates each table at one grid point. The datasheet and the block's
+       timing are not built yet.
 
    * - Reset released near a clock edge
      - A scratch run on the extracted oc_tspc_dffr_1 released RESET_B 20 ps apart around
@@ -223,7 +228,9 @@ prints it.
        and the Liberty carries them to the block's timing.
      - The arcs check of signoff/central.toml, which simulates the cell at its recovery
        and removal times. Bench reset_dffr keeps its releases 300 ps from the edges.
-     - Not built yet (characterisation). Open item project:case:dffr_release_near_edge.
+     - Built. Recovery and removal of RESET_B at the sharpest edges are 37 / 62 / 26 ps
+       and 10 / 16 / 7 ps at tt / ss / ff, and up to 489 ps and 162 ps over the grid
+       (``make char``, 2026-12-20). Q is watched 2.5 ns after the release.
    * - Reset devices shorten retention
      - The reset pmos on QB and on PL of oc_tspc_dffr_1 add leakage to the dynamic nodes.
        A scratch run at ff and 125 C lost a held 1 after 314 ns with CLK low (508 ns for
@@ -232,6 +239,54 @@ prints it.
      - None. The fmin benches park both clock phases.
      - Bench fmin_dffr and spec row dffr_fmin.
      - Not built yet (fmin benches). Open item central:spec:dffr_fmin.
+
+Findings of the characterisation
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 12 18 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - Slow clock edges disturb a held Q
+     - A held 0 of the extracted oc_tspc_dff_1 moved by 0.33 V at ff with a CLK transition
+       of 0.9 ns and by 1.07 V with 1.263 ns, while the divider still divided. With
+       0.6408 ns it moved 0.059 V (scratch runs, 2026-12-20).
+     - High, a held counter bit spikes and a shrinker fires a false s_i
+     - CLK has a max_transition of 0.6408 ns in the Liberty, and its tables stop there, so
+       the block's timing flags a slower clock.
+     - signoff's liberty check holds the tables to their ranges. The block's transition
+       check is not built yet.
+     - Built for the cells. The block's check is not built yet.
+   * - A latch near its balance point flips back late
+     - After an edge close to a hold boundary the n-latch can sit between the rails and
+       flip back more than 1 ns later. With Q watched 0.5 ns, the hold of D falling at tt
+       read -119 ps, and signoff's arcs check found the cell failing at -113 ps.
+     - Medium, a hold table too short lets a block with skew store a wrong bit
+     - Q is watched 2.5 ns after the last input edge in every search, and a hold is
+       searched from a Q that held the other level, which gave the longer hold at all 108
+       grid points of the flip-flops (``make char``, 2026-12-20).
+     - The arcs check of signoff/central.toml, which simulates each constraint 5 % inside
+       its table and 30 % outside it. tests/test_characterise.py bisects an ideal
+       flip-flop of known hold time.
+     - Built. The hold of D falling at tt now reads -110 ps.
+   * - Leakage of a dynamic cell
+     - signoff's leakage check takes the DC operating point, where the floating nodes of a
+       TSPC cell settle between the rails and draw crossover current: 22.3 nW for
+       oc_tspc_div2_1 with CLK and Q low at typ, against 65 pW 20 to 40 ns after the
+       state is clocked in.
+     - Low, power only
+     - None in the cells. The Liberty gives the clocked figure with the clock low; with
+       the clock high a node lifted above VDD by the edge returns charge to VDD for
+       microseconds, so those states are left out.
+     - tests/test_characterise.py holds one state to a second run with DC inputs and a
+       window 100 ns to 200 ns after it.
+     - Open item central:arcs:\*/leakage/\*, a tool row.
 
 Not taken up
 ============

@@ -1,5 +1,6 @@
 import csv
 import io
+import json
 import math
 import shutil
 from pathlib import Path
@@ -61,3 +62,35 @@ def read_values(text, rows, corner, netlist=None):
         on = f" on the {netlist}" if netlist else ""
         raise ValuesError(f"values.csv has no {', '.join(missing)} at {corner}{on}")
     return found
+
+
+# CHARACTERISATION RESULTS
+
+# The cases hold the typical corner, and the other two are copies with their own corner.
+CHAR_CORNERS = {
+    "typ_1p20V_25C": ("tt", 1.2, 25),
+    "slow_1p08V_125C": ("ss", 1.08, 125),
+    "fast_1p32V_m40C": ("ff", 1.32, -40),
+}
+
+
+@pytest.fixture
+def char_dir(tmp_path):
+    """A build/char of three corners made from tests/cases/char/typ_1p20V_25C."""
+    root = tmp_path / "char"
+    for corner, (process, vdd, temp) in CHAR_CORNERS.items():
+        (root / corner).mkdir(parents=True)
+        for case in sorted((CASES / "char" / "typ_1p20V_25C").glob("*.json")):
+            data = json.loads(case.read_text())
+            data["corner"] = {"name": corner, "process": process, "vdd": vdd, "temp": temp}
+            (root / corner / case.name).write_text(json.dumps(data, indent=1))
+    return root
+
+
+def edit_result(char_dir, corner, cell, change):
+    """Apply change to one result's JSON data and write it back."""
+    path = char_dir / corner / f"{cell}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data, indent=1))
+    return path

@@ -46,6 +46,26 @@ its own. The generator refuses a cell that breaks this. The rule is stricter tha
 cells keep (the A and Y pins of sg13g2_inv_1 break it), so the D and CLK pins of
 oc_tspc_dff_1 are staggered in y.
 
+## Timing views
+
+The three TSPC cells are characterised with ngspice on the netlist that `signoff extract`
+writes, at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`octick/characterise`,
+decks from `benches/char/`). From the results `octick/views` writes the Liberty
+`lib/oc_central_CORNER.lib`, the Verilog models `verilog/oc_tspc_*.v` with specify delays
+from the typical Liberty, and the area table `docs/area.md`. The definitions (thresholds,
+input ramps, search criteria, leakage states) are in `docs/characterisation.md`. The pulse
+shrinker is left out of Liberty, because its only timing figure is its pulse, judged by its
+bench, and its Verilog model is written by hand from that bench's typical run.
+
+At typ, with a CLK transition of 0.0966 ns and a load of 0.0234 pF, oc_tspc_dff_1's
+clk-to-Q is 226 / 244 ps (rise / fall) against 260 / 247 ps for sg13g2_dfrbpq_1 (the kit's
+Liberty). At the sharpest edges its setup is 31 / 78 ps (D rising / falling) against the
+kit cell's 112 / 112 ps, and its hold is 49 / -41 ps against -59 / -34 ps. The positive hold
+limits the clock skew between two of our flip-flops in series. Leakage with the clock low is
+40 to 301 pW against a mean of 511 pW for the kit cell (`make char`, 2026-12-20). signoff's
+logic, liberty and arcs checks pass on these views at all three corners, except for the
+leakage comparison and the shrinker's absence, which are open items.
+
 What is not yet met or built is listed in `signoff/pending`.
 
 ## Build and test
@@ -53,7 +73,9 @@ What is not yet met or built is listed in `signoff/pending`.
 From the repository's root, on a machine with the tools below:
 
     make          # installs requirements.txt, then builds every cell's layout and LEF
-    make test     # builds every cell from source, runs signoff run signoff/central.toml, then pytest
+    make test     # builds every cell, characterises it and writes its views, runs
+                  # signoff run signoff/central.toml, then pytest
+    make lef lib verilog area     # copy the built views over the committed ones
 
 `make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
 need, runs `make test` and prints `signoff/pending`.
@@ -68,11 +90,12 @@ accepts PASS and OPEN and fails on anything else.
 |---|---|
 | `signoff` | the project's sign-off, which judges what the project builds. It is installed on the project's machines, and the project never edits it |
 | magic | the layout generator runs it in batch, and signoff extracts with it |
-| ngspice | signoff's benches and, later, the characterisation |
+| ngspice | signoff's benches and the characterisation |
 | klayout | the kit's DRC deck, run by signoff. Its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
-| iverilog | a pytest runs the pulse shrinker's Verilog model in it |
-| python3 >= 3.11 | the generator and the tests (jinja2 and pytest from `requirements.txt`, klayout.db from the machine) |
+| iverilog | pytests run the Verilog models in it |
+| sta, yosys | pytests read every Liberty file with OpenSTA and Yosys |
+| python3 >= 3.11 | the generator, the characteriser, the view writers and the tests (jinja2, liberty-parser and pytest from `requirements.txt`, klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
@@ -88,13 +111,18 @@ cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 6 min 2 s | 7 min 41 s | 1df14d4 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 10 min 12 s | 16 min 14 s | 731ae94 |
 
+The characterisation alone, `taskset -c 0,1 python3 -m octick.characterise` (nine ngspice
+sessions, 2026-12-20, on the code of the commit that adds it), took 22 min 0 s of wall time
+and 38 min 16 s of core time, against its share of 40 core-minutes. Other work ran on the
+machine's other six cores meanwhile. The results were equal, number for number, to those of
+a run on six cores.
+
 The run at 731ae94 built the four central cells and ran `signoff run signoff/central.toml`.
 Its logic and spec groups, which signoff runs together, reported 331 s. The spec group now
 holds the pulse shrinker's bench at 9 temperature cases and 30 mismatch samples. The faults
 check reported 36 s for three faults, and the lock check passed against the copy beside the
 clone. pytest took 231 s for 127 tests, of which 29 run a stand-in through `signoff sim`. No
-characterisation or block exists yet, so the budget's large shares (characterisation 40,
-block 10 core-minutes) are not yet spent.
+characterisation or block existed then.
 
 ## Repository layout
 
@@ -105,14 +133,17 @@ README.md Makefile pyproject.toml requirements.txt .gitignore .ci/run    now
 cells/NAME/{NAME.cdl, NAME.toml}    schematic and generator parameters    now: the four central cells
 layout/templates/*.tcl.j2           Magic Tcl templates                   now
 octick/layout/                      the layout generator                  now
-octick/{characterise, views, block, sheets}/                              later
+octick/characterise/                the ngspice characteriser             now
+octick/views/                       Liberty, Verilog and area writers     now
+octick/{block, sheets}/                                                   later
 benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff, glitch_dffr, reset_dffr, pshrink
-benches/char/                       characterisation decks                later
+benches/char/                       characterisation deck templates       now
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
-verilog/                            Verilog models                        now (specify delays later; oc_pshrink_1's one-shot takes its run's figures)
-lib/                                Liberty, oc_central_CORNER.lib, oc_library_CORNER.lib   later
+verilog/                            Verilog models                        now (the TSPC cells' are generated; oc_pshrink_1's one-shot takes its run's figures)
+lib/                                Liberty                               now: oc_central_CORNER.lib; oc_library_CORNER.lib later
 doc/design_review.rst               review findings with their tests      now
 docs/studies/                       design studies, with their inputs      now: pshrink-delay
+docs/characterisation.md, docs/area.md   how the cells are characterised; the area table (generated)   now
 docs/datasheets/                    datasheets                            later
 block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
 signoff/central.toml, central.limits.toml (locked), pending              now
