@@ -104,6 +104,37 @@ verilog/oc_tspc_%.v: build/verilog/oc_tspc_%.v
 docs/area.md: build/docs/area.md
 	cp $< $@
 
+# DATASHEETS
+
+SHEET_CELLS   := $(CHAR_CELLS) oc_pshrink_1
+SHEET_FILES   := $(foreach cell,$(SHEET_CELLS),$(cell).md $(cell)_layout.svg $(cell)_wave.svg)
+BUILT_SHEETS  := $(SHEET_FILES:%=build/docs/datasheets/%)
+SHEET_SOURCES := $(wildcard octick/sheets/*.py) $(wildcard benches/sheets/*.j2) \
+                 $(foreach cell,$(SHEET_CELLS),cells/$(cell)/$(cell).cdl) \
+                 signoff/central.toml signoff/central.limits.toml
+SHEET_VALUES  := build/signoff/central/spec/values.csv
+
+# `make sheets SHEETS_FLAGS=--allow-missing` marks a figure that the last sign-off run
+# lacks as not available instead of failing.
+SHEETS_FLAGS ?=
+
+.PHONY: sheets datasheets
+
+sheets: $(BUILT_SHEETS)
+
+# Like area, this copies the built pages over the committed ones.
+datasheets: $(SHEET_FILES:%=docs/datasheets/%)
+
+# The sign-off run's values.csv has no rule here, because signoff empties build/signoff at
+# the start of every run. octick.sheets says so when it is missing.
+$(BUILT_SHEETS) &: build/char/.done $(GDS) $(SHEET_CELLS:%=build/extracted/%.spice) \
+                   $(SHEET_SOURCES) $(VIEWS) $(wildcard $(SHEET_VALUES)) | $(PYDEPS)
+	$(PYTHON) -m octick.sheets --lef build/lef $(SHEETS_FLAGS)
+
+docs/datasheets/%: build/docs/datasheets/%
+	@mkdir -p $(dir $@)
+	cp $< $@
+
 # SIGN-OFF
 
 # flat netlists in build/extracted/
@@ -130,6 +161,7 @@ test:
 	$(MAKE) gds
 	$(MAKE) views
 	$(MAKE) signoff
+	$(MAKE) sheets
 	$(MAKE) pytest
 
 clean:

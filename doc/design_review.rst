@@ -50,10 +50,18 @@ prints it.
      - High, a dynamic cell can lose its state while its row passes
      - The retention time is measured with the clock parked once in each phase and value,
        and fmin = 1/(2 t_hold) is printed as a continuous figure. Rows at 25 C and 125 C.
-     - Benches fmin_dff, fmin_dffr and fmin_div2. Spec rows dff_fmin, dffr_fmin and
-       div2_fmin at 25 C and 125 C. A pytest holding t_hold to C dV / I_leak within a
-       factor of 1.5.
-     - Not built yet
+     - Benches fmin_dff, fmin_dffr and fmin_div2 with the post script ``benches/fmin.py``,
+       and spec rows dff_fmin, dffr_fmin and div2_fmin at 25 C and 125 C at every corner.
+       ``tests/test_retention_hand.py`` holds t_hold at ff and 125 C to C dV / I_leak
+       within a factor of 1.5, from the extracted node capacitances and DC leakage sweeps.
+     - Built and passing. At ff and 125 C, the leakiest case, fmin is 4.26 / 5.92 / 0.891
+       MHz for oc_tspc_dff_1 / oc_tspc_dffr_1 / oc_tspc_div2_1 (t_hold 117 / 84.5 / 561
+       ns), and at most 0.895 MHz at the other corners and temperatures (``signoff sim
+       signoff/central.toml fmin_NAME --corner C --at temp=25,125``, extracted layout,
+       2026-12-20, and the same figures from ``signoff run signoff/central.toml --only
+       spec``). The hand calculation gives 139 / 97.0 / 455 ns. The park lasts 10 ms, and
+       at ff and 125 C every hold time the benches measured agreed within 1.1 % with
+       scratch runs of the same decks at a TMAX of 50 ps.
    * - DR3, CI time on two cores
      - CI overran its time on a 2-core machine because characterisation and signoff both
        use every core.
@@ -182,13 +190,19 @@ prints it.
      - Medium, fmin is optimistic but stays under the 40 MHz row in the scratch run
      - fmin_dff and fmin_dffr also park CLK high with D inverted after the hold time, for
        each stored value, and fmin comes from the shortest hold.
-     - Plain ngspice on oc_tspc_dff_1's schematic, CLK parked high. With D unchanged
-       neither stored value is lost within 1 s at tt 25 C or 1 ms at ff 1.32 V 125 C.
-       With D inverted after the hold time, a stored 1 is lost after 22.2 us at tt 25 C
-       and 71 ns at ff 125 C (fmin about 7 MHz), a stored 0 after 119 us and 289 ns. CLK
-       parked low loses a stored 1 after 0.517 us at ff 125 C.
-     - Not built yet (fmin benches). The case held in the scratch run, and the rule is
-       open item project:case:retention_d_inverted.
+     - Benches fmin_dff and fmin_dffr, whose copies parked high with D inverted see D
+       move 0.5 ns after the parking edge, and spec rows dff_fmin and dffr_fmin. Before
+       them, plain ngspice on oc_tspc_dff_1's schematic, CLK parked high: with D unchanged
+       neither stored value was lost within 1 s at tt 25 C or 1 ms at ff 1.32 V 125 C, and
+       with D inverted after the hold time a stored 1 was lost after 22.2 us at tt 25 C
+       and 71 ns at ff 125 C, a stored 0 after 119 us and 289 ns. CLK parked low lost a
+       stored 1 after 0.517 us at ff 125 C.
+     - Built and passing. On the extracted layout a stored 1 with CLK high and D dropped
+       sets fmin of both flip-flops at every corner and temperature. At ff and 125 C
+       oc_tspc_dff_1's Q leaves its rail after 117 ns (4.26 MHz), against 538 ns with CLK
+       low holding 1 and 569 ns holding 0 with D raised, and with D unchanged neither value
+       is lost within the 10 ms park (``signoff sim signoff/central.toml fmin_dff``,
+       2026-12-20).
    * - Via1 pads of D and CLK
      - In a place-and-route trial the D and CLK pads of oc_tspc_dff_1 shared the band
        y 1.60 to 1.95 um with a 0.28 um gap. Two wide Via1 pads (0.29 x 0.21 um) on
@@ -235,10 +249,13 @@ prints it.
      - The reset pmos on QB and on PL of oc_tspc_dffr_1 add leakage to the dynamic nodes.
        A scratch run at ff and 125 C lost a held 1 after 314 ns with CLK low (508 ns for
        oc_tspc_dff_1) and after 69 ns with CLK high and D dropped (96 ns).
-     - Low, about 7 MHz against the 40 MHz row
+     - Low, 5.9 MHz against the 40 MHz row
      - None. The fmin benches park both clock phases.
      - Bench fmin_dffr and spec row dffr_fmin.
-     - Not built yet (fmin benches). Open item central:spec:dffr_fmin.
+     - Built and passing. On the extracted layout at ff and 125 C, oc_tspc_dffr_1's Q
+       leaves its rail after 334 ns with CLK low holding 1 (538 ns for oc_tspc_dff_1) and
+       after 84.5 ns with CLK high and D dropped (117 ns), so fmin is 5.92 MHz (``signoff
+       sim signoff/central.toml fmin_dffr``, 2026-12-20).
 
 Findings of the characterisation
 ================================

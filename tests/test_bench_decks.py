@@ -346,3 +346,54 @@ def test_reset_checkpoints(tmp_path, low, high, errors_low, errors_high):
     got = simulate("reset_dffr", dffr(low, high), tmp_path, list(RESET_ROWS), rows=RESET_ROWS)
     assert got == {"errors": errors_low + errors_high, "errors_low": errors_low,
                    "errors_high": errors_high}
+
+
+# DIV2_FMAX
+# An ideal divider (XSPICE toggle flip-flop) whose Q ramps in 0.35 ns reaches its rails up
+# to 1 / 0.35 ns = 2.86 GHz: it divides at 2.4 GHz, and at 3.2 GHz its Q peaks at 1.068 V,
+# just under 90 % of VDD. A Q that follows the clock makes 8 rises in the window, not 4.
+FMAX_ROWS = {"ghz": "div2_fmax", "ok5": "standin_fmax_ok5", "rises5": "standin_fmax_rises5"}
+IDEAL_DIVIDER = """.subckt oc_tspc_div2_1 CLK Q VDD VSS
+AIN [CLK] [dclk] adc
+AT one dclk null null dq dqn tff
+ADAC [dq] [Q] dac
+AONE one high
+.model high d_pullup
+.model adc adc_bridge(in_low=0.599 in_high=0.601)
+.model tff d_tff(clk_delay=50p)
+.model dac dac_bridge(out_low=0 out_high=1.2 t_rise={ramp} t_fall={ramp})
+.ends"""
+FOLLOWER = """.subckt oc_tspc_div2_1 CLK Q VDD VSS
+EQ Q VSS CLK VSS 1
+.ends"""
+
+
+@ngspice
+def test_fmax_stops_where_q_no_longer_swings(tmp_path):
+    got = simulate("div2_fmax", IDEAL_DIVIDER.format(ramp="0.35n"), tmp_path, list(FMAX_ROWS),
+                   rows=FMAX_ROWS)
+    assert got == {"ghz": 2.4, "ok5": 0, "rises5": 3}
+
+
+@ngspice
+def test_fmax_of_a_q_that_follows_the_clock(tmp_path):
+    got = simulate("div2_fmax", FOLLOWER, tmp_path, list(FMAX_ROWS), misses=True, rows=FMAX_ROWS)
+    assert got == {"ghz": 0, "ok5": 0, "rises5": 8}
+
+
+# ENERGY_400
+# Each stand-in is a 1 Mohm resistor across its supply, which draws VDD^2 / R * 2.5 ns =
+# 3.6 fJ a cycle at typ and 1.08^2 / 1e6 * 2.5 ns = 2.916 fJ at slow.
+ENERGY_ROWS = {"dff": "standin_energy_dff", "dffr": "standin_energy_dffr",
+               "div2": "standin_energy_div2", "pshrink": "standin_energy_pshrink"}
+RESISTORS = "\n".join(f".subckt {name} {ports}\nR1 VDD VSS 1meg\n.ends" for name, ports in (
+    ("oc_tspc_dff_1", "D CLK Q VDD VSS"), ("oc_tspc_dffr_1", "D CLK RESET_B Q VDD VSS"),
+    ("oc_tspc_div2_1", "CLK Q VDD VSS"), ("oc_pshrink_1", "A Y VDD VSS")))
+
+
+@ngspice
+@pytest.mark.parametrize("corner, fj", [(TYP, 3.6), (SLOW, 2.916)])
+def test_energy_per_cycle_of_a_resistor(tmp_path, corner, fj):
+    got = simulate("energy_400", RESISTORS, tmp_path, list(ENERGY_ROWS), corner=corner,
+                   rows=ENERGY_ROWS)
+    assert got == pytest.approx({cell: fj for cell in ENERGY_ROWS}, rel=1e-3)

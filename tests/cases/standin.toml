@@ -42,6 +42,14 @@ deck = "benches/reset_dffr.sp"
 name = "pshrink"
 deck = "benches/pshrink.sp"
 
+[[bench]]
+name = "div2_fmax"
+deck = "benches/div2_fmax.sp"
+
+[[bench]]
+name = "energy_400"
+deck = "benches/energy_400.sp"
+
 # READOUTS
 # These rows only copy partial figures into values.csv for the tests. Every figure a run can
 # give meets their bounds.
@@ -135,3 +143,45 @@ figure = "reset_dffr.errors_low"
 min = -10
 unit = "checkpoints"
 cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_fmax_ok5"
+figure = "div2_fmax.ok5"
+min = -10
+unit = "flag"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_fmax_rises5"
+figure = "div2_fmax.rises5"
+min = -10
+unit = "count"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_energy_dff"
+figure = "energy_400.dff_fj"
+min = -1000
+unit = "fJ"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_energy_dffr"
+figure = "energy_400.dffr_fj"
+min = -1000
+unit = "fJ"
+cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_energy_div2"
+figure = "energy_400.div2_fj"
+min = -1000
+unit = "fJ"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_energy_pshrink"
+figure = "energy_400.pshrink_fj"
+min = -1000
+unit = "fJ"
+cell = "oc_pshrink_1"

@@ -34,6 +34,15 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
   (reset asserted in either clock phase, released in either phase and 300 ps either side
   of a rising edge) at each corner.
 - oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each corner.
+- The lowest working frequency is at most 4.26 / 5.92 / 0.891 MHz for oc_tspc_dff_1 /
+  oc_tspc_dffr_1 / oc_tspc_div2_1, all at ff and 125 C (limit 40 MHz at every corner at 25 C
+  and 125 C). A flip-flop parked with CLK high and D dropped loses a stored 1 first. The
+  1 MHz stretch row of oc_tspc_dff_1 is missed at ff and 125 C.
+- oc_tspc_div2_1 divides up to 4.8 / 2.4 / 5.6 GHz at tt / ss / ff (limit 1.2 GHz; 5.6 GHz
+  is the top of the bench's list, and the 4.0 GHz stretch row is missed at ss).
+- At 400 MHz and typ a cycle takes 9.4 / 9.9 / 10.3 fJ for oc_tspc_dff_1 (D toggling every
+  cycle) / oc_tspc_dffr_1 / oc_tspc_div2_1, and oc_pshrink_1 takes 49.3 fJ a 2.5 ns cycle
+  with the block's input.
 - oc_pshrink_1 gives T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
   -40, 25 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
   samples at tt (limits 0.972 to 1.528 ns). Its lead is at most 0.178 ns (limit 0.278 ns),
@@ -66,6 +75,13 @@ limits the clock skew between two of our flip-flops in series. Leakage with the 
 logic, liberty and arcs checks pass on these views at all three corners, except for the
 leakage comparison and the shrinker's absence, which are open items.
 
+Each central cell has a datasheet, `docs/datasheets/NAME.md`, which `octick/sheets` writes
+after the sign-off run from the characterisation, the LEF and the run's `values.csv`. It
+gives the function and ports, the timing and power at the three corners, the lowest working
+frequency at 25 C and 125 C with the worst marked, the energy per cycle at 400 MHz, the area
+beside the kit's, a drawing of the layout and a waveform from its own ngspice run. `make
+test` builds the pages, and a test holds the committed ones to them.
+
 What is not yet met or built is listed in `signoff/pending`.
 
 ## Build and test
@@ -74,8 +90,9 @@ From the repository's root, on a machine with the tools below:
 
     make          # installs requirements.txt, then builds every cell's layout and LEF
     make test     # builds every cell, characterises it and writes its views, runs
-                  # signoff run signoff/central.toml, then pytest
+                  # signoff run signoff/central.toml, writes the datasheets, then pytest
     make lef lib verilog area     # copy the built views over the committed ones
+    make datasheets               # copy the datasheets that `make test` built after its sign-off run
 
 `make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
 need, runs `make test` and prints `signoff/pending`.
@@ -95,7 +112,7 @@ accepts PASS and OPEN and fails on anything else.
 | netgen | LVS, run by signoff |
 | iverilog | pytests run the Verilog models in it |
 | sta, yosys | pytests read every Liberty file with OpenSTA and Yosys |
-| python3 >= 3.11 | the generator, the characteriser, the view writers and the tests (jinja2, liberty-parser and pytest from `requirements.txt`, klayout.db from the machine) |
+| python3 >= 3.11 | the generator, the characteriser, the view and datasheet writers and the tests (jinja2, liberty-parser, matplotlib and pytest from `requirements.txt`, klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
@@ -135,16 +152,17 @@ layout/templates/*.tcl.j2           Magic Tcl templates                   now
 octick/layout/                      the layout generator                  now
 octick/characterise/                the ngspice characteriser             now
 octick/views/                       Liberty, Verilog and area writers     now
-octick/{block, sheets}/                                                   later
-benches/*.sp                        signoff's benches                     now: div2_400, glitch_dff, glitch_dffr, reset_dffr, pshrink
-benches/char/                       characterisation deck templates       now
+octick/sheets/                      the datasheet writer                  now
+octick/block/                                                             later
+benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400
+benches/char/, benches/sheets/      characterisation and datasheet deck templates   now
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
 verilog/                            Verilog models                        now (the TSPC cells' are generated; oc_pshrink_1's one-shot takes its run's figures)
 lib/                                Liberty                               now: oc_central_CORNER.lib; oc_library_CORNER.lib later
 doc/design_review.rst               review findings with their tests      now
 docs/studies/                       design studies, with their inputs      now: pshrink-delay
 docs/characterisation.md, docs/area.md   how the cells are characterised; the area table (generated)   now
-docs/datasheets/                    datasheets                            later
+docs/datasheets/                    datasheets, generated after the sign-off run   now
 block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
 signoff/central.toml, central.limits.toml (locked), pending              now
 signoff/{syncgen, library}.toml and their limits                          later
