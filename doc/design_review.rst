@@ -71,9 +71,10 @@ prints it.
      - ``taskset -c 0,1 .ci/run`` timed on a fresh clone with an empty HOME, against 120
        core-minutes (Sect. 6). The figure and its commit are in the README, section "CI
        time".
-     - Built and passing for the four central cells: 16 min 14 s of core time at
-       731ae94 (README). The characterisation alone took 38 min 16 s of core time under
-       ``taskset -c 0,1`` against its share of 40 (README). The block is not built yet.
+     - Built and passing for the four central cells: 36 min 51 s of wall time and 61 min
+       37 s of core time at faa5a70, with the characterisation, the fmin, fmax and energy
+       benches and the datasheets (README). The characterisation alone took 38 min 16 s of
+       core time against its share of 40. The block is not built yet.
    * - DR4, TSPC hold glitch
      - A held Q of a 9-transistor TSPC flip-flop spikes at the rising edge. Neither
        signoff's logic check (settled levels) nor arcs (switching outputs) sees it.

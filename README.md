@@ -127,6 +127,13 @@ cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, 2026-12-19 | 4 min 5 s | 5 min 29 s | 3e1fa91 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 6 min 2 s | 7 min 41 s | 1df14d4 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 10 min 12 s | 16 min 14 s | 731ae94 |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 36 min 51 s | 61 min 37 s | faa5a70 |
+
+The run at faa5a70 built and characterised the four central cells, wrote their views, ran
+`signoff run signoff/central.toml` with the fmin, fmax and energy benches, wrote the
+datasheets and ran pytest. signoff reported 275 s for arcs, 465 s for its logic and spec
+groups, which run together, and 79 s for four faults. pytest took 356 s for 373 tests. A
+second CI run on the other six cores went on at the same time.
 
 The characterisation alone, `taskset -c 0,1 python3 -m octick.characterise` (nine ngspice
 sessions, 2026-12-20, on the code of the commit that adds it), took 22 min 0 s of wall time
