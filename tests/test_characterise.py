@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from octick.characterise import plan as plans
 from octick.characterise.cells import CELLS, Cell, Corner, corners, subckt_ports
 from octick.characterise.plan import NS, PS, Block, Run, Search, ramp
 from octick.characterise.results import Results, energy, worst
-from octick.characterise.session import parse, run, write
+from octick.characterise.session import kit_spiceinit, parse, run, write
 
 from conftest import CASES, ROOT
 
@@ -239,10 +240,9 @@ def test_clk_to_q_against_a_1ps_run(tmp_path):
     text = (CHAR / "clk_to_q_1ps.sp").read_text()
     netlist = ROOT / "build" / "extracted" / "oc_tspc_dff_1.spice"
     deck.write_text(text.replace("../../../build/extracted/oc_tspc_dff_1.spice", str(netlist)))
-    from octick.characterise.session import kit_spiceinit
     shutil.copy(kit_spiceinit(), tmp_path / ".spiceinit")
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                         env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     figures = {}
     for name in ("cell_rise", "cell_fall"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", out.stdout, re.M)
@@ -258,10 +258,9 @@ def _second_run(tmp_path, case, **values):
         text = text.replace(key, value)
     deck = tmp_path / "run.sp"
     deck.write_text(text)
-    from octick.characterise.session import kit_spiceinit
     shutil.copy(kit_spiceinit(), tmp_path / ".spiceinit")
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                         env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", out.stdout, re.M))
     return {key: float(value) for key, value in figures.items() if key.isidentifier()}, out.stdout
 

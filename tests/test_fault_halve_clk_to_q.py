@@ -25,6 +25,8 @@ def test_specify_check_sees_the_halved_entry(tmp_path):
     assert (char / TYPICAL / "oc_tspc_dff_1.json").is_file(), f"{char} is empty: run `make char` first"
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "octick", copy / "octick", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "central.limits.toml", copy / "signoff")
     patch = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
 

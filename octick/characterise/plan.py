@@ -199,6 +199,16 @@ class Planner:
         return f"({vector} lt {fmt(0.1 * self.vdd)})"
 
 
+def resting(cell, data):
+    """Start levels: CLK low, RESET_B released and D at `data`."""
+    start = {cell.clock: 0}
+    if cell.data:
+        start[cell.data] = data
+    if cell.reset:
+        start[cell.reset] = 1
+    return start
+
+
 # BLOCKS
 
 def clock_to_q(cell, corner, slews, loads=LOADS):
@@ -215,12 +225,7 @@ def clock_to_q(cell, corner, slews, loads=LOADS):
             t2 = t1 + 2 * half
             t3 = t2 + 2 * half
             stop = t3 + half
-            start = {cell.clock: 0}
-            if cell.data:
-                start[cell.data] = 0
-            if cell.reset:
-                start[cell.reset] = 1
-            waves = plan.waves(**start)
+            waves = plan.waves(**resting(cell, 0))
             waves[cell.clock].ramp = r
             waves[cell.clock].edge(t1, 1).edge(t1 + half, 0).edge(t2, 1).edge(t2 + half, 0).edge(t3, 1)
             if cell.data:
@@ -319,10 +324,7 @@ def setup_hold(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CONSTRAI
         for j, clock_slew in enumerate(clock_slews):
             for new in (1, 0):
                 rd, rc = ramp(slew), ramp(clock_slew)
-                start = {cell.clock: 0, cell.data: 1 - new}
-                if cell.reset:
-                    start[cell.reset] = 1
-                waves = plan.waves(**start)
+                waves = plan.waves(**resting(cell, 1 - new))
                 waves[cell.data].ramp = rd
                 waves[cell.clock].ramp = rc
                 if kind == "setup":
@@ -413,17 +415,12 @@ def pulse_width(cell, corner, pin, slews):
             continue
         for side in ("high", "low"):
             for new in (1, 0):
-                start = {cell.clock: 0}
-                if cell.reset:
-                    start[cell.reset] = 1
                 old = new if side == "high" else 1 - new
                 q0 = 1 - new
                 if cell.toggles:
                     # the pulse's rising edge toggles Q; for the low pulse an earlier edge does
                     q0 = 1 - new if side == "high" else new
-                elif cell.data:
-                    start[cell.data] = old
-                waves = plan.waves(**start)
+                waves = plan.waves(**resting(cell, old))
                 waves[cell.clock].ramp = r
                 if side == "high":
                     t1 = 0.1 * NS + r
@@ -448,12 +445,7 @@ def min_period(cell, corner, slew):
     plan = Planner(cell, corner, "period")
     q = cell.output.lower()
     r = ramp(slew)
-    start = {cell.clock: 0}
-    if cell.reset:
-        start[cell.reset] = 1
-    if cell.data:
-        start[cell.data] = 1
-    waves = plan.waves(**start)
+    waves = plan.waves(**resting(cell, 1))
     waves[cell.clock].ramp = r
     t0 = 0.1 * NS + r
     for k in range(PERIOD_EDGES):
@@ -558,12 +550,7 @@ def leakage(cell, corner):
     plan = Planner(cell, corner, "leakage")
     for state in leakage_states(cell):
         q = state["Q"]
-        start = {cell.clock: 0}
-        if cell.data:
-            start[cell.data] = q
-        if cell.reset:
-            start[cell.reset] = 1
-        waves = plan.waves(**start)
+        waves = plan.waves(**resting(cell, q))
         t0 = 0.1 * NS + SHARP
         if cell.data and state[cell.data] != q:
             waves[cell.data].edge(t0 + 0.3 * NS, state[cell.data])

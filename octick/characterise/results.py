@@ -1,8 +1,7 @@
 from . import CharError
 from .cells import CONSTRAINED_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, SLEWS
+from .plan import NS, PF
 
-NS = 1e-9
-PF = 1e-12
 PJ = 1e-12
 PW = 1e-12
 

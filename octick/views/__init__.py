@@ -1,10 +1,15 @@
+from octick.characterise.cells import CELLS as CHARACTERISED
+from octick.characterise.cells import corners
+
+
 class ViewsError(Exception):
     """A characterisation result, LEF or Liberty that cannot give a correct view."""
 
 
-CELLS = ("oc_tspc_dff_1", "oc_tspc_dffr_1", "oc_tspc_div2_1")
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
-TYPICAL = "typ_1p20V_25C"
+# the characterised cells, and the corners of the locked limits, typical first
+CELLS = tuple(CHARACTERISED)
+CORNERS = tuple(corner.name for corner in corners())
+TYPICAL = CORNERS[0]
 
 
 def library_name(corner):
