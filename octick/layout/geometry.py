@@ -25,6 +25,10 @@ VIA1_PAD = (0.29, 0.21)   # Metal1 of Via1_XX and Via1_YX, sg13g2_tech.lef
 M2_PITCH = 0.42           # Metal2 tracks of the ihp-sg13g2 platform
 RAILS = ("VDD", "VSS")
 
+# Fill and decap cells are placed beside a cell after routing, so the router never sees
+# their Metal1. A pad must end half of M1.b inside the cell's left and right sides.
+SIDE_KEEP = M1_SPACE / 2
+
 
 def _r(v):
     return round(round(v / GRID) * GRID, 3)
@@ -189,10 +193,33 @@ def pad_distance(a, b):
     return least
 
 
-def check_pin_access(cell, out):
+def side_distance(r, width):
+    """The least distance from a Via1 pad centred anywhere on rectangle r to the nearer side
+    of a cell of that width, and that side. It is negative past the side. A centre can sit
+    on r's edge, and the wide pad reaches further in x, so it decides."""
+    half = max(VIA1_PAD) / 2
+    left, right = r[0] - half, width - r[2] - half
+    return (round(left, 6), "left") if left <= right else (round(right, 6), "right")
+
+
+def signal_metal(cell, out):
     metal = [s[1:] for s in out if s[0] == "metal1"]
-    signal = {name: pin_metal(p["rect"], metal)
-              for name, p in cell.pins.items() if name not in RAILS}
+    return {name: pin_metal(p["rect"], metal)
+            for name, p in cell.pins.items() if name not in RAILS}
+
+
+def check_pin_sides(cell, out):
+    for name, metal in sorted(signal_metal(cell, out).items()):
+        d, side = min(side_distance(r, cell.width) for r in metal)
+        if d < SIDE_KEEP - 1e-9:
+            reach = f"end {d:.3f} um inside" if d >= 0 else f"reach {-d:.3f} um past"
+            raise LayoutError(
+                f"{cell.source}: a Via1 pad on pin {name} of {cell.name} can {reach} its "
+                f"{side} side, where it must end {SIDE_KEEP} um inside (half of M1.b)")
+
+
+def check_pin_access(cell, out):
+    signal = signal_metal(cell, out)
     names = sorted(signal)
     for i, first in enumerate(names):
         for second in names[i + 1:]:
@@ -224,4 +251,5 @@ def shapes(cell):
         if x1 < -0.3 or x2 > cell.width + 0.3 or y1 < -0.3 or y2 > ROW_H + 0.3:
             raise LayoutError(f"{cell.source}: a {layer} shape lies outside the cell")
     check_pin_access(cell, out)
+    check_pin_sides(cell, out)
     return sorted(out, key=lambda s: order[s[0]])

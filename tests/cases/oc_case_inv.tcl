@@ -58,7 +58,7 @@ box 0.7um 1.28um 0.83um 1.92um
 paint poly
 box 0.45um 1.535um 0.7um 1.665um
 paint poly
-box 0.15um 1.45um 0.45um 1.75um
+box 0.215um 1.45um 0.515um 1.75um
 paint poly
 box 0.43um 0.57um 0.59um 1.03um
 paint ndc
@@ -68,7 +68,7 @@ box 0.43um 2.17um 0.59um 3.03um
 paint pdc
 box 0.94um 2.17um 1.1um 3.03um
 paint pdc
-box 0.22um 1.52um 0.38um 1.68um
+box 0.285um 1.52um 0.445um 1.68um
 paint pc
 box 0.43um 0.21um 0.59um 1.08um
 paint metal1
@@ -78,17 +78,17 @@ box 0.43um 2.12um 0.59um 3.57um
 paint metal1
 box 0.94um 2.12um 1.1um 3.08um
 paint metal1
-box 0.17um 1.47um 0.43um 1.73um
+box 0.235um 1.47um 0.495um 1.73um
 paint metal1
 box 0.94um 0.52um 1.1um 3.03um
 paint metal1
-box 0.17um 1.425um 0.43um 1.775um
+box 0.235um 1.425um 0.495um 1.775um
 paint metal1
 
 # INNER NET NAMES
 
 # PINS
-box 0.17um 1.425um 0.43um 1.775um
+box 0.235um 1.425um 0.495um 1.775um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port use signal

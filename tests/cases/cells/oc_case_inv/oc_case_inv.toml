@@ -16,11 +16,11 @@ seq = ["VDD", "A@0.70", "Y"]
 
 [wiring]
 poly = [[0.70, 1.28, 0.83, 1.92], [0.45, 1.535, 0.70, 1.665]]
-pc = [[0.30, 1.60]]
-m1 = [[0.94, 0.52, 1.10, 3.03], [0.17, 1.425, 0.43, 1.775]]
+pc = [[0.365, 1.60]]
+m1 = [[0.94, 0.52, 1.10, 3.03], [0.235, 1.425, 0.495, 1.775]]
 
 [pins.A]
-rect = [0.17, 1.425, 0.43, 1.775]
+rect = [0.235, 1.425, 0.495, 1.775]
 dir = "input"
 [pins.Y]
 rect = [0.94, 1.40, 1.10, 2.00]
