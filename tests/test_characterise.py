@@ -8,7 +8,8 @@ import pytest
 
 from octick.characterise import CharError
 from octick.characterise import plan as plans
-from octick.characterise.cells import CELLS, Cell, Corner, corners, subckt_ports
+from octick.characterise.__main__ import main
+from octick.characterise.cells import CELLS, SHRINKERS, Cell, Corner, corners, subckt_ports
 from octick.characterise.plan import NS, PS, Block, Run, Search, ramp
 from octick.characterise.results import Results, energy, worst
 from octick.characterise.session import kit_spiceinit, parse, run, write
@@ -292,4 +293,143 @@ def test_leakage_against_a_second_run(tmp_path):
     figures, log = _second_run(tmp_path, "dff_leakage.sp", NETLIST=netlist)
     assert "current" in figures, log[-2000:]
     second = -1.2 * figures["current"] / 1e-12
+    assert second / 1.5 <= entry["power"] <= second * 1.5, (entry["power"], second)
+
+
+# PULSE SHRINKER
+
+SHRINKER = SHRINKERS["oc_pshrink_1"]
+PULSE_KEYS = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "peak", "quiet"]
+PULSE_LOG = """Circuit: oc_pshrink_1 pulse at typ_1p20V_25C
+RESULT pulse0 cell_rise 2.08871E-10
+RESULT pulse0 rise_transition 2.11012E-10
+RESULT pulse0 cell_fall 1.35626E-09
+RESULT pulse0 fall_transition 1.19314E-10
+RESULT pulse0 peak 1.19057
+RESULT pulse0 quiet 0.0256299
+RESULT session done 1
+"""
+
+
+def _pulse_block():
+    return plans.pulse_arcs(SHRINKER, TYP, [0.0186], [0.0234])
+
+
+def test_pulse_results_read_from_a_log():
+    block = _pulse_block()
+    assert [key for key, _ in block.runs[0].outputs] == PULSE_KEYS
+    rise, fall = Results(SHRINKER, TYP, parse(PULSE_LOG, [block]), {}).pulse(block, [0.0186], [0.0234])
+    assert (rise["timing_type"], rise["timing_sense"]) == ("combinational_rise", "positive_unate")
+    assert (fall["timing_type"], fall["timing_sense"]) == ("combinational_fall", "negative_unate")
+    assert rise["pin"] == fall["pin"] == "Y" and rise["related_pin"] == fall["related_pin"] == "A"
+    assert rise["cell_rise"] == [[pytest.approx(0.208871)]]
+    assert rise["rise_transition"] == [[pytest.approx(0.211012)]]
+    assert fall["cell_fall"] == [[pytest.approx(1.35626)]]
+    assert fall["fall_transition"] == [[pytest.approx(0.119314)]]
+    assert "cell_fall" not in rise and "cell_rise" not in fall
+
+
+@pytest.mark.parametrize("text, message", [
+    (PULSE_LOG.replace("RESULT pulse0 cell_fall 1.35626E-09\n", ""), "printed no cell_fall"),
+    (PULSE_LOG.replace("RESULT pulse0 quiet 0.0256299\n", ""), "printed no quiet"),
+    (PULSE_LOG.replace("1.35626E-09", "1.35626E-09ns"), "not a number"),
+    (PULSE_LOG.replace("peak 1.19057", "peak -"), "not a number"),
+    (PULSE_LOG + "RESULT pulse0 cell_rise 2.1E-10\n", "printed twice"),
+    (" meas tran pulse0_cell_rise trig v(a) val=0.6 rise=1 targ v(y) val=0.6 rise=1 failed!\n"
+     + PULSE_LOG, "failed"),
+])
+def test_pulse_parse_refuses(text, message):
+    with pytest.raises(CharError, match=re.escape(message)):
+        parse(text, [_pulse_block()])
+
+
+def _pulse(peak, quiet):
+    block = _pulse_block()
+    values = parse(PULSE_LOG, [block])
+    values[("pulse0", "peak")] = peak
+    values[("pulse0", "quiet")] = quiet
+    return Results(SHRINKER, TYP, values, {}).pulse(block, [0.0186], [0.0234])
+
+
+def test_pulse_peak_limit():
+    _pulse(0.9 * 1.2 + 1e-4, 0.0)
+    with pytest.raises(CharError, match="short of 90 % of VDD"):
+        _pulse(0.9 * 1.2 - 1e-4, 0.0)
+
+
+def test_pulse_quiet_limit():
+    _pulse(1.2, 0.1 * 1.2 - 1e-4)
+    with pytest.raises(CharError, match="above 10 % of VDD"):
+        _pulse(1.2, 0.1 * 1.2 + 1e-4)
+
+
+def test_pulse_grid_point_without_a_run_is_refused():
+    block = _pulse_block()
+    values = parse(PULSE_LOG, [block])
+    with pytest.raises(CharError, match="no result"):
+        Results(SHRINKER, TYP, values, {}).pulse(block, [0.0186], [0.0234, 0.033])
+
+
+def test_pulse_input_capacitance():
+    block = plans.pulse_pin(SHRINKER, TYP, 0.0966)
+    values = {("pin_a0", "rise_input"): -6.0e-15, ("pin_a0", "fall_input"): 5.4e-15}
+    capacitance = Results(SHRINKER, TYP, values, {}).capacitance(block)
+    assert capacitance["rise"] == pytest.approx(0.005) and capacitance["fall"] == pytest.approx(0.0045)
+
+
+def test_pulse_stimulus_falls_after_the_pulse():
+    # A rises from a DC low and falls PULSE_HOLD after its rising ramp ends; Y is watched
+    # to the end of A's falling ramp and beyond
+    (run,) = _pulse_block().runs
+    params = dict(run.params)
+    r = ramp(0.0186)
+    rise, fall = float(params["a_t1"]), float(params["a_t2"])
+    assert params["a_v0"] == "0" and params["a_v1"] == "1" and params["a_v2"] == "0"
+    assert fall - r / 2 == pytest.approx(rise + r / 2 + plans.PULSE_HOLD)
+    assert run.tstop == pytest.approx(fall + r / 2 + plans.PULSE_WATCH)
+
+
+def test_pulse_decks_set_no_internal_node(tmp_path):
+    # the shrinker's decks set no node by .ic, and a clocked cell's still set qb
+    netlist = tmp_path / "oc_pshrink_1.spice"
+    netlist.write_text(".subckt oc_pshrink_1 A Y VDD VSS\n.ends\n")
+    _, decks = write(SHRINKER, TYP, [_pulse_block()], netlist, tmp_path / "shrinker")
+    text = decks["pulse"].read_text()
+    assert ".ic" not in text and "XDUT a y vdd vss oc_pshrink_1" in text
+    block = plans.min_period(DELAY_CLK, TYP, 0.0186)
+    _, decks = write(DELAY_CLK, TYP, [block], CHAR / "oc_case_delay.spice", tmp_path / "clocked")
+    assert ".ic v(xdut.qb)={vdd*qb0}" in decks["period"].read_text().splitlines()
+
+
+def test_shrinker_is_characterised_by_name(tmp_path, capsys):
+    assert main(["oc_pshrink_1", "--corner", "nokit", "--out", str(tmp_path)]) == 2
+    assert "no corner nokit" in capsys.readouterr().err
+    assert main(["oc_pshrink_2", "--out", str(tmp_path)]) == 2
+    assert "no characterisation for oc_pshrink_2" in capsys.readouterr().err
+
+
+@pytest.mark.ngspice
+def test_pulse_against_a_1ps_run(tmp_path):
+    # The typical entry at A transition 0.0966 ns and 0.0234 pF against a deck written apart
+    # from the templates, with 12 ns of recovery before the edge instead of a DC start
+    data = _result("oc_pshrink_1")
+    rise, fall = data["tables"]
+    i, j = rise["index_1"].index(0.0966), rise["index_2"].index(0.0234)
+    netlist = str(ROOT / "build" / "extracted" / "oc_pshrink_1.spice")
+    figures, log = _second_run(tmp_path, "pshrink_lead.sp", NETLIST=netlist)
+    assert {"lead", "pulse_end", "rise_charge"} <= set(figures), log[-2000:]
+    assert rise["cell_rise"][i][j] == pytest.approx(figures["lead"] / NS, rel=0.02)
+    assert fall["cell_fall"][i][j] == pytest.approx(figures["pulse_end"] / NS, rel=0.02)
+    capacitance = abs(figures["rise_charge"]) / 1.2 / 1e-12
+    assert data["capacitance"]["A"]["rise"] == pytest.approx(capacitance, rel=0.05)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("level, when", [(0, "!A"), (1, "A")])
+def test_pulse_leakage_against_a_second_run(tmp_path, level, when):
+    (entry,) = [s for s in _result("oc_pshrink_1")["leakage"] if s["when"] == when]
+    netlist = str(ROOT / "build" / "extracted" / "oc_pshrink_1.spice")
+    figures, log = _second_run(tmp_path, "pshrink_leakage.sp", NETLIST=netlist, LEVEL=str(level))
+    assert {"supply", "input"} <= set(figures), log[-2000:]
+    second = -1.2 * (figures["supply"] + level * figures["input"]) / 1e-12
     assert second / 1.5 <= entry["power"] <= second * 1.5, (entry["power"], second)

@@ -137,7 +137,10 @@ def test_check_needs_every_model(models):
 
 def test_check_rejects_a_model_with_no_specify(models):
     lib, out = models
-    shutil.copy(ROOT / "verilog" / "oc_pshrink_1.v", out / "oc_tspc_dff_1.v")
+    model = out / "oc_tspc_dff_1.v"
+    text = model.read_text()
+    start, end = text.index("\tspecify"), text.index("endspecify") + len("endspecify")
+    model.write_text(text[:start] + text[end:])
     with pytest.raises(ViewsError, match="0 specify blocks"):
         verilog.check(lib, out)
 

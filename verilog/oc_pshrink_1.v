@@ -10,7 +10,7 @@ module oc_pshrink_1 (A, Y);
 	input A;
 
 	parameter real LEAD = 0.111;
-	parameter real WIDTH = 1.181;
+	parameter real WIDTH = 1.180;
 
 	wire a_late, a_d;
 
@@ -20,6 +20,10 @@ module oc_pshrink_1 (A, Y);
 	assign #(LEAD) a_late = A;
 	assign #(LEAD + WIDTH) a_d = A;
 	assign Y = (a_late === 1'b1) && (a_d !== 1'b1);
+
+	specify
+		(posedge A => (Y +: A)) = (LEAD, LEAD + WIDTH);
+	endspecify
 
 endmodule
 `endcelldefine

@@ -29,11 +29,11 @@ module oc_tspc_dffr_1 (D, CLK, RESET_B, Q);
 	buf (Q, int_IQ);
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.227, 0.242);
-		(negedge RESET_B => (Q +: 1'b0)) = (0.239, 0.239);
+		(posedge CLK => (Q +: D)) = (0.227, 0.241);
+		(negedge RESET_B => (Q +: 1'b0)) = (0.240, 0.240);
 		$setuphold(posedge CLK, posedge D, 0.042, 0.035);
-		$setuphold(posedge CLK, negedge D, 0.106, -0.056);
-		$recrem(posedge RESET_B, posedge CLK, 0.037, 0.010);
+		$setuphold(posedge CLK, negedge D, 0.107, -0.056);
+		$recrem(posedge RESET_B, posedge CLK, 0.037, 0.009);
 		$width(posedge CLK, 0.082);
 		$width(negedge CLK, 0.059);
 		$width(negedge RESET_B, 0.079);

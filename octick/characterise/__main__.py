@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import CharError
 from . import plan as plans
-from .cells import CELLS, CLOCK_SLEWS, LOADS, ROOT, SLEWS, WIDTH_CLOCK_SLEWS, WIDTH_SLEWS, corners
+from .cells import (CELLS, CLOCK_SLEWS, LOADS, PULSE_LOADS, PULSE_SLEWS, ROOT, SHRINKERS, SLEWS,
+                    WIDTH_CLOCK_SLEWS, WIDTH_SLEWS, corners)
 from .results import Results
 from .session import parse, run, write
 
@@ -35,15 +36,21 @@ def blocks_of(cell, corner):
     return blocks
 
 
+def simulate(cell, corner, blocks, netlist, folder):
+    session, decks = write(cell, corner, list(blocks.values()), netlist, folder)
+    text = run(session)
+    values = parse(text, list(blocks.values()), source=os.path.relpath(folder / "session.log", ROOT))
+    return Results(cell, corner, values, decks), session, decks
+
+
 def characterise(name, corner, netlists, out):
+    if name in SHRINKERS:
+        return characterise_shrinker(name, corner, netlists, out)
     cell = CELLS[name]
     netlist = netlists / f"{name}.spice"
     folder = out / corner.name / name
     blocks = blocks_of(cell, corner)
-    session, decks = write(cell, corner, list(blocks.values()), netlist, folder)
-    text = run(session)
-    values = parse(text, list(blocks.values()), source=os.path.relpath(folder / "session.log", ROOT))
-    results = Results(cell, corner, values, decks)
+    results, session, decks = simulate(cell, corner, blocks, netlist, folder)
 
     data = {
         "cell": name,
@@ -78,10 +85,45 @@ def characterise(name, corner, netlists, out):
         capacitance, energies = results.pin(blocks[f"pin_{pin}"], pin, cell.slews(pin), CAPACITANCE_SLEW)
         data["capacitance"][pin] = capacitance
         data["pin_energy"] += energies
-    data["decks"] = {block: os.path.relpath(path, ROOT) for block, path in decks.items()}
-    data["session"] = os.path.relpath(session, ROOT)
+    return save(data, decks, session, out / corner.name / f"{name}.json")
 
-    path = out / corner.name / f"{name}.json"
+
+def characterise_shrinker(name, corner, netlists, out):
+    """Results of kind "pulse": no clock or ff, an output with no function, and two arcs
+    from the input rising."""
+    cell = SHRINKERS[name]
+    (pin,) = cell.inputs
+    netlist = netlists / f"{name}.spice"
+    blocks = {"pulse": plans.pulse_arcs(cell, corner, PULSE_SLEWS, PULSE_LOADS),
+              f"pin_{pin}": plans.pulse_pin(cell, corner, CAPACITANCE_SLEW),
+              "leakage": plans.pulse_leakage(cell, corner)}
+    results, session, decks = simulate(cell, corner, blocks, netlist, out / corner.name / name)
+
+    data = {
+        "cell": name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "netlist": os.path.relpath(netlist, ROOT),
+        "kind": "pulse",
+        "inputs": [pin],
+        "clock": None,
+        "outputs": {cell.output: None},
+        "ff": None,
+        "max_transition": {pin: max(PULSE_SLEWS)},
+        "max_capacitance": {cell.output: max(PULSE_LOADS)},
+        "capacitance": {pin: results.capacitance(blocks[f"pin_{pin}"])},
+        "tables": results.pulse(blocks["pulse"]),
+        "constraints": [],
+        "pulse_width": [],
+        "min_period": {},
+        "leakage": results.leakage(blocks["leakage"]),
+        "pin_energy": [],
+    }
+    return save(data, decks, session, out / corner.name / f"{name}.json")
+
+
+def save(data, decks, session, path):
+    data["decks"] = {block: os.path.relpath(deck, ROOT) for block, deck in decks.items()}
+    data["session"] = os.path.relpath(session, ROOT)
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
 
@@ -103,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "char")
     args = parser.parse_args(argv)
 
-    unknown = [name for name in args.cells if name not in CELLS]
+    unknown = [name for name in args.cells if name not in CELLS and name not in SHRINKERS]
     if unknown:
         print(f"octick.characterise: no characterisation for {', '.join(unknown)}", file=sys.stderr)
         return 2
@@ -119,7 +161,8 @@ def main(argv=None):
             return 2
         chosen = [c for c in chosen if c.name in args.corner]
 
-    jobs = [(name, corner, args.netlists, args.out) for corner in chosen for name in (args.cells or CELLS)]
+    names = args.cells or [*CELLS, *SHRINKERS]
+    jobs = [(name, corner, args.netlists, args.out) for corner in chosen for name in names]
     failures = 0
     with Pool(max(1, min(args.jobs, len(jobs)))) as pool:
         for name, corner, path, error in pool.imap_unordered(_job, jobs):

@@ -19,6 +19,11 @@ CONSTRAINT_CLOCK_SLEWS = [0.0186, 0.3294, 0.6408]
 WIDTH_SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
 WIDTH_CLOCK_SLEWS = [0.0186, 0.174, 0.3294, 0.6408]
 
+# The pulse shrinker's Y stops short of its rail within the pulse above about 0.05 pF (0.92 V
+# of 1.08 V at 0.06 pF at ss), so its loads end at 0.045 pF, where it reaches 95 % of VDD.
+PULSE_SLEWS = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]
+PULSE_LOADS = [0.001, 0.004, 0.008, 0.0135, 0.0234, 0.033, 0.045]
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -31,6 +36,7 @@ class Cell:
     output: str = "Q"
     toggles: bool = False         # Q <= !Q on every rising clock edge
     max_transition: dict = field(default_factory=dict)
+    state: str | None = "qb"      # internal node set by .ic at the start of each run
 
     def slews(self, pin):
         return CLOCK_SLEWS if pin == self.clock else SLEWS
@@ -47,6 +53,18 @@ CELLS = {
         name="oc_tspc_div2_1", inputs=("CLK",), toggles=True,
         ff={"clocked_on": "CLK", "next_state": "IQN"}),
 }
+
+
+@dataclass(frozen=True)
+class Shrinker:
+    """A cell that gives one pulse on its output at each rising edge of its input."""
+    name: str
+    inputs: tuple = ("A",)
+    output: str = "Y"
+    state: str | None = None
+
+
+SHRINKERS = {"oc_pshrink_1": Shrinker(name="oc_pshrink_1")}
 
 
 @dataclass(frozen=True)

@@ -578,3 +578,75 @@ def leakage_states(cell):
         state["when"] = _when(cell, state, [cell.clock] + pins)
         states.append(state)
     return states
+
+
+# PULSE SHRINKER
+
+# A falls this long after the end of its rising ramp, once the pulse is over at every corner,
+# slew and load of the grid (A rising to Y falling takes at most about 2.4 ns).
+PULSE_HOLD = 3.0 * NS
+PULSE_WATCH = 0.5 * NS
+
+
+def _single_pulse(plan, pin, slew):
+    """A rises once from a DC low, so the RC node starts fully recovered, and falls again
+    after the pulse."""
+    r = ramp(slew)
+    t1 = 0.1 * NS + r
+    t2 = t1 + r + PULSE_HOLD
+    waves = plan.waves(**{pin: 0})
+    waves[pin].ramp = r
+    waves[pin].edge(t1, 1).edge(t2, 0)
+    return waves, r, t1, t2, t2 + r / 2 + PULSE_WATCH
+
+
+def pulse_arcs(cell, corner, slews, loads):
+    """Y rises and falls after A rises. Y's highest level in the pulse, and its highest level
+    from just before A falls to the end, are kept to check the pulse and the quiet edge."""
+    plan = Planner(cell, corner, "pulse")
+    (pin,) = cell.inputs
+    a, y = pin.lower(), cell.output.lower()
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            waves, r, t1, t2, stop = _single_pulse(plan, pin, slew)
+            start = t1 - r / 2
+            plan.run(
+                "pulse", waves, stop,
+                [plan.delay("cell_rise", a, "rise", y, "rise", start),
+                 plan.transition("rise_transition", y, "rise", start),
+                 plan.delay("cell_fall", a, "rise", y, "fall", start),
+                 plan.transition("fall_transition", y, "fall", start),
+                 plan.extreme("peak", "max", y, start, t2 - r / 2),
+                 plan.extreme("quiet", "max", y, t2 - r / 2 - 0.1 * NS, stop)],
+                ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "peak", "quiet"],
+                q0=0, load=load * PF, tmax=delay_tmax(load * PF), i=i, j=j)
+    return plan.done()
+
+
+def pulse_pin(cell, corner, slew):
+    """Charge drawn from A's source over its rising edge and over its falling edge after
+    the pulse."""
+    (pin,) = cell.inputs
+    node = pin.lower()
+    plan = Planner(cell, corner, f"pin_{node}")
+    waves, r, t1, t2, stop = _single_pulse(plan, pin, slew)
+    measures = [plan.integ(f"{direction}_input", f"v{node}", t - r / 2 - 5 * PS, t + r / 2 + 0.2 * NS)
+                for direction, t in (("rise", t1), ("fall", t2))]
+    plan.run("pin", waves, stop, measures, ["rise_input", "fall_input"], q0=0)
+    return plan.done()
+
+
+def pulse_leakage(cell, corner):
+    """Mean power from every source with the input held low and held high from the DC
+    operating point on. The cell has no dynamic node, and after an edge its supply current
+    takes hundreds of ns to settle (1.4 nA 20 ns to 40 ns after A rises at typ, 0.70 nA
+    300 ns to 400 ns after it and 0.68 nA at DC)."""
+    (pin,) = cell.inputs
+    plan = Planner(cell, corner, "leakage")
+    for level in (0, 1):
+        waves = plan.waves(**{pin: level})
+        start, stop = LEAKAGE_START, LEAKAGE_STOP
+        levels = {"vdd": 1, f"v{pin.lower()}": level}
+        plan.run("leakage", waves, stop, [plan.average(source, source, start, stop) for source in levels],
+                 list(levels), q0=0, tmax=LEAKAGE_TMAX, when=pin if level else f"!{pin}", levels=levels)
+    return plan.done()

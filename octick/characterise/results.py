@@ -1,5 +1,5 @@
 from . import CharError
-from .cells import CONSTRAINED_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, SLEWS
+from .cells import CONSTRAINED_SLEWS, CONSTRAINT_CLOCK_SLEWS, LOADS, PULSE_LOADS, PULSE_SLEWS, SLEWS
 from .plan import NS, PF
 
 PJ = 1e-12
@@ -113,6 +113,43 @@ class Results:
     def min_period(self, block):
         (search,) = block.searches
         return {"value": self.value(search, "value") / NS, "deck": block.name}
+
+    # PULSE SHRINKER
+
+    def pulse(self, block, slews=PULSE_SLEWS, loads=PULSE_LOADS):
+        """Two arcs from A rising: Y rising, and Y falling at the end of the pulse. A point
+        whose pulse stops short of 90 % of VDD, or whose Y is above 10 % of VDD after the
+        pulse or as A falls, is refused."""
+        keys = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        tables = {key: _grid(len(slews), len(loads)) for key in keys}
+        for run in block.runs:
+            i, j = run.meta["i"], run.meta["j"]
+            where = f"{self.cell.name} at {slews[i]} ns, {loads[j]} pF"
+            peak, quiet = self.value(run, "peak"), self.value(run, "quiet")
+            if peak < 0.9 * self.vdd:
+                raise CharError(f"{where}: {self.cell.output} reaches {peak:.4g} V in its pulse, "
+                                f"short of 90 % of VDD")
+            if quiet > 0.1 * self.vdd:
+                raise CharError(f"{where}: {self.cell.output} reaches {quiet:.4g} V after its pulse "
+                                f"or as {self.cell.inputs[0]} falls, above 10 % of VDD")
+            for key in keys:
+                tables[key][i][j] = self.value(run, key) / NS
+        arcs = []
+        for edge, timing_type, sense in (("rise", "combinational_rise", "positive_unate"),
+                                         ("fall", "combinational_fall", "negative_unate")):
+            entry = {"pin": self.cell.output, "related_pin": self.cell.inputs[0],
+                     "timing_type": timing_type, "timing_sense": sense,
+                     "index_1": list(slews), "index_2": list(loads)}
+            for key in (f"cell_{edge}", f"{edge}_transition"):
+                entry[key] = _filled(tables[key], f"{self.cell.name} {key}")
+            entry["deck"] = block.name
+            arcs.append(entry)
+        return arcs
+
+    def capacitance(self, block):
+        (run,) = block.runs
+        return {"rise": abs(self.value(run, "rise_input")) / self.vdd / PF,
+                "fall": abs(self.value(run, "fall_input")) / self.vdd / PF, "deck": block.name}
 
     # PINS, ENERGY, LEAKAGE
 

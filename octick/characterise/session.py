@@ -55,7 +55,7 @@ def write(cell, corner, blocks, netlist, folder):
         circuit.write_text(env.get_template("circuit.sp.j2").render(
             cell=cell.name, block=block.name, corner=corner, netlist=os.path.relpath(netlist, folder),
             waves=[{"node": node} for node in block.waves], edges=block.edges,
-            ports=ports, output=cell.output.lower()))
+            ports=ports, output=cell.output.lower(), state=cell.state))
         block.circuit = circuit.name
         decks[block.name] = circuit
     session = folder / "session.sp"

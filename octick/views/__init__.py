@@ -1,13 +1,16 @@
 from octick.characterise.cells import CELLS as CHARACTERISED
-from octick.characterise.cells import corners
+from octick.characterise.cells import SHRINKERS, corners
 
 
 class ViewsError(Exception):
     """A characterisation result, LEF or Liberty that cannot give a correct view."""
 
 
-# the characterised cells, and the corners of the locked limits, typical first
+# clocked cells, with Verilog models from the Liberty
 CELLS = tuple(CHARACTERISED)
+LIBERTY_CELLS = CELLS + tuple(SHRINKERS)
+
+# corners of the locked limits, typical first
 CORNERS = tuple(corner.name for corner in corners())
 TYPICAL = CORNERS[0]
 

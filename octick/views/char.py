@@ -12,6 +12,12 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
 
+# A result of kind "pulse" has no clock and no ff, its outputs have no function, and each
+# output has exactly these two arcs from the input rising.
+PULSE = "pulse"
+PULSE_ARCS = {"combinational_rise": ("positive_unate", ("cell_rise", "rise_transition")),
+              "combinational_fall": ("negative_unate", ("cell_fall", "fall_transition"))}
+
 
 class Result:
     """One cell's characterisation at one corner, checked against docs/characterisation.md."""
@@ -115,6 +121,12 @@ def load(path, cell, corner):
         r.fail("corner.name", f"{info['name']} where {corner} is expected")
     out["vdd"] = r.positive(r.get(info, "vdd", "corner"), "corner.vdd")
     out["temp"] = r.number(r.get(info, "temp", "corner"), "corner.temp")
+    out["kind"] = "clocked"
+    if "kind" in data:
+        if data["kind"] != PULSE:
+            r.fail("kind", f"{data['kind']!r} is not {PULSE!r}, the only kind a result names")
+        out["kind"] = PULSE
+    pulse = out["kind"] == PULSE
 
     # PINS
     inputs = r.listed(r.get(data, "inputs", "top level"), "inputs")
@@ -124,22 +136,35 @@ def load(path, cell, corner):
     if len(set(inputs)) != len(inputs):
         r.fail("inputs", f"{inputs} names a pin twice")
     out["inputs"] = inputs
-    out["clock"] = r.pin(data, "clock", "top level", inputs)
     outputs = r.get(data, "outputs", "top level")
     if not isinstance(outputs, dict) or not outputs:
         r.fail("outputs", f"expected an object of output pins, found {outputs!r}")
-    out["outputs"] = {r.text(p, "outputs"): r.text(f, f"outputs.{p}") for p, f in outputs.items()}
+    if pulse:
+        for key in ("clock", "ff"):
+            if r.get(data, key, "top level") is not None:
+                r.fail(key, f"a result of kind pulse has none, found {data[key]!r}")
+        for p, f in outputs.items():
+            if f is not None:
+                r.fail(f"outputs.{r.text(p, 'outputs')}",
+                       f"a pulse output has no function, found {f!r}")
+        out["clock"] = out["ff"] = None
+        out["outputs"] = {r.text(p, "outputs"): None for p in outputs}
+    else:
+        out["clock"] = r.pin(data, "clock", "top level", inputs)
+        out["outputs"] = {r.text(p, "outputs"): r.text(f, f"outputs.{p}")
+                          for p, f in outputs.items()}
     if set(out["outputs"]) & set(inputs):
         r.fail("outputs", "a pin is both an input and an output")
-    ff = r.get(data, "ff", "top level")
-    if not isinstance(ff, dict):
-        r.fail("ff", f"expected an object, found {ff!r}")
-    for key in ("clocked_on", "next_state"):
-        r.get(ff, key, "ff")
-    for key in ff:
-        if key not in FF_KEYS:
-            r.fail("ff", f"unknown key {key!r}")
-    out["ff"] = {k: r.text(v, f"ff.{k}") for k, v in ff.items()}
+    if not pulse:
+        ff = r.get(data, "ff", "top level")
+        if not isinstance(ff, dict):
+            r.fail("ff", f"expected an object, found {ff!r}")
+        for key in ("clocked_on", "next_state"):
+            r.get(ff, key, "ff")
+        for key in ff:
+            if key not in FF_KEYS:
+                r.fail("ff", f"unknown key {key!r}")
+        out["ff"] = {k: r.text(v, f"ff.{k}") for k, v in ff.items()}
     outputs = list(out["outputs"])
 
     # PER PIN
@@ -176,9 +201,10 @@ def load(path, cell, corner):
                                         f"{where}.timing_sense"),
                  "index_1": r.index(arc, "index_1", where),
                  "index_2": r.index(arc, "index_2", where)}
-        if entry["timing_type"] not in ARC_TYPES:
+        types = tuple(PULSE_ARCS) if pulse else ARC_TYPES
+        if entry["timing_type"] not in types:
             r.fail(f"{where}.timing_type", f"{entry['timing_type']} is not one of "
-                                           f"{', '.join(ARC_TYPES)}")
+                                           f"{', '.join(types)}")
         if entry["timing_sense"] not in SENSES:
             r.fail(f"{where}.timing_sense", f"{entry['timing_sense']} is not one of "
                                             f"{', '.join(SENSES)}")
@@ -190,10 +216,24 @@ def load(path, cell, corner):
                 entry[key] = r.table(arc[key], *shape, f"{where}.{key}", least)
         if not any(k in entry for k in DELAY_TABLES):
             r.fail(where, f"none of {', '.join(DELAY_TABLES)}")
+        if pulse:
+            sense, keys = PULSE_ARCS[entry["timing_type"]]
+            if entry["timing_sense"] != sense:
+                r.fail(f"{where}.timing_sense", f"{entry['timing_sense']} where a "
+                                                f"{entry['timing_type']} arc is {sense}")
+            given = [k for k in DELAY_TABLES + ENERGY_TABLES if k in entry]
+            if given != list(keys):
+                r.fail(where, f"{', '.join(given)} where a {entry['timing_type']} arc has "
+                              f"{' and '.join(keys)}")
         out["tables"].append(entry)
     for p in outputs:
         if not any(t["pin"] == p for t in out["tables"]):
             r.fail("tables", f"no arc to {p}")
+        if pulse:
+            for timing_type in PULSE_ARCS:
+                if not any(t["pin"] == p and t["timing_type"] == timing_type
+                           for t in out["tables"]):
+                    r.fail("tables", f"no {timing_type} arc to {p}")
 
     # CHECKS
     out["constraints"] = []
@@ -232,12 +272,19 @@ def load(path, cell, corner):
             r.fail(where, "neither high nor low")
         out["pulse_width"].append(entry)
 
-    if not any(w["pin"] == out["clock"] for w in out["pulse_width"]):
+    if pulse:
+        for key in ("constraints", "pulse_width"):
+            if out[key]:
+                r.fail(key, "a result of kind pulse has none")
+    elif not any(w["pin"] == out["clock"] for w in out["pulse_width"]):
         r.fail("pulse_width", f"no entry for the clock {out['clock']}")
 
     out["min_period"] = {}
     periods = r.get(data, "min_period", "top level")
-    r.get(periods, out["clock"], "min_period")
+    if pulse and periods != {}:
+        r.fail("min_period", f"a result of kind pulse has none, found {periods!r}")
+    if not pulse:
+        r.get(periods, out["clock"], "min_period")
     for p, entry in periods.items():
         if p not in inputs:
             r.fail("min_period", f"{p} is not one of {', '.join(inputs)}")

@@ -1,12 +1,11 @@
 # Characterisation of the central cells
 
-We characterise oc_tspc_dff_1, oc_tspc_dffr_1 and oc_tspc_div2_1 with ngspice on the
-netlist that `signoff extract signoff/central.toml` writes (`build/extracted/NAME.spice`),
-at the three corners of `signoff/central.limits.toml`. The pulse shrinker oc_pshrink_1 is
-left out of Liberty. Its output is 0 in every static input state, and its one timing figure,
-the pulse width, is judged by the bench `pshrink` at every corner and over mismatch.
+We characterise oc_tspc_dff_1, oc_tspc_dffr_1, oc_tspc_div2_1 and the pulse shrinker
+oc_pshrink_1 with ngspice on the netlist that `signoff extract signoff/central.toml` writes
+(`build/extracted/NAME.spice`), at the three corners of `signoff/central.limits.toml`.
 
     make char      # python3 -m octick.characterise: every cell at every corner
+    python3 -m octick.characterise oc_pshrink_1 --corner typ_1p20V_25C    # one cell, one corner
     make views     # python3 -m octick.views: Liberty, Verilog and the area table in build/
     make lib verilog area    # copy the built views over the committed ones
 
@@ -46,6 +45,25 @@ after the edge and 1.26 V after 2 us in oc_tspc_dff_1 at typ), so no static figu
 describes those states. A clock edge that changes Q is charged to the Q arc's internal
 power, and the clock pin's rise energy is 0 in those states, as in the kit's Liberty.
 
+## The pulse shrinker
+
+oc_pshrink_1 gives one pulse on Y at each rising edge of A, and Y is 0 in every static input
+state. Both arcs of its view start at A rising. A combinational_rise arc (positive_unate)
+gives the lead to Y rising, and a combinational_fall arc (negative_unate) gives the lead plus
+the pulse to Y falling. A falling after the pulse moves nothing, so no arc starts there. Y
+has no function, because OpenSTA takes an output whose function is 0 as a constant and times
+nothing through it. The pulse width itself is judged by the bench `pshrink`, which also
+stands in for signoff's arcs check on this cell.
+
+Each grid point (5 A transitions up to 2.5074 ns by 7 loads up to 0.045 pF) is one transient
+in which A rises once from its DC low, so the RC node starts recovered, and falls 3 ns after
+its ramp ends. A point is refused when Y peaks below 90 % of VDD or stands above 10 % of VDD
+from 0.1 ns before A falls. Above about 0.05 pF the pulse stops short of its rail (0.92 V of
+1.08 V at 0.06 pF at ss), hence Y's max_capacitance of 0.045 pF. Leakage is taken from the
+DC operating point with A low and with A high, and the cell has no internal_power. The three
+corners take about one core-minute (59 s of core time for `taskset -c 5,6 python3 -m
+octick.characterise oc_pshrink_1 -j 2`, 2026-12-20).
+
 ## Results
 
 Each run writes `build/char/CORNER/NAME.json`, in ns, pF, pJ and pW, and keeps its decks and
@@ -54,6 +72,7 @@ log beside it in `build/char/CORNER/NAME/`.
 | key | holds |
 |---|---|
 | cell, corner | the cell's name; the corner's name, process, vdd and temp |
+| kind | "pulse" for the pulse shrinker, which then has no clock and no ff, outputs with no function, the two arcs above and empty constraints, pulse_width and min_period; absent for the clocked cells |
 | netlist | the extracted netlist that was simulated |
 | inputs, clock, outputs, ff | the cell's pins and its Liberty function |
 | capacitance | per input pin: rise and fall, in pF |

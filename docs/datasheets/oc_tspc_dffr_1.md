@@ -29,21 +29,21 @@ From `make char` (build/char/CORNER/oc_tspc_dffr_1.json), the values that the Li
 | figure | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
 | CLK to Q, Q rising | ps | 227 | 352 | 152 |
-| CLK to Q, Q falling | ps | 242 | 383 | 163 |
-| RESET_B to Q, clear | ps | 239 | 377 | 166 |
-| setup, D rising | ps | 42 | 68 | 26 |
-| setup, D falling | ps | 106 | 172 | 68 |
-| hold, D rising | ps | 35 | 62 | 21 |
+| CLK to Q, Q falling | ps | 241 | 382 | 162 |
+| RESET_B to Q, clear | ps | 240 | 377 | 166 |
+| setup, D rising | ps | 42 | 67 | 26 |
+| setup, D falling | ps | 107 | 173 | 68 |
+| hold, D rising | ps | 35 | 61 | 21 |
 | hold, D falling | ps | -56 | -91 | -35 |
 | recovery, RESET_B rising | ps | 37 | 62 | 26 |
-| removal, RESET_B rising | ps | 10 | 16 | 7 |
+| removal, RESET_B rising | ps | 9 | 15 | 7 |
 | minimum period | ps | 330 | 529 | 214 |
 | minimum pulse width, CLK high | ps | 82 | 135 | 55 |
 | minimum pulse width, CLK low | ps | 59 | 97 | 36 |
 | minimum pulse width, RESET_B low | ps | 79 | 131 | 58 |
-| capacitance of D | fF | 1.29 | 1.24 | 1.33 |
+| capacitance of D | fF | 1.29 | 1.25 | 1.34 |
 | capacitance of CLK | fF | 2.49 | 2.42 | 2.56 |
-| capacitance of RESET_B | fF | 1.73 | 1.71 | 1.76 |
+| capacitance of RESET_B | fF | 1.72 | 1.70 | 1.75 |
 | leakage, mean over the states with CLK low | pW | 187 | 508 | 225 |
 
 ## Sign-off figures
@@ -52,16 +52,16 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
-| energy per cycle at 400 MHz | energy_dffr_400 | fJ per cycle, D toggling every cycle | 9.932 | 8.036 | 12.17 |
-| held Q, largest excursion | dffr_hold_glitch | V, largest excursion of Q from its rail | 0.01552 | 0.0129 | 0.01994 |
+| energy per cycle at 400 MHz | energy_dffr_400 | fJ per cycle, D toggling every cycle | 9.925 | 8.03 | 12.16 |
+| held Q, largest excursion | dffr_hold_glitch | V, largest excursion of Q from its rail | 0.0155 | 0.01288 | 0.01985 |
 
 Lowest working frequency (MHz), row dffr_fmin, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.
 
 | corner | 25 C | 125 C |
 |---|---|---|
-| typ_1p20V_25C | 0.01969 | 0.8948 |
-| slow_1p08V_125C | 0.001089 | 0.1186 |
-| fast_1p32V_m40C | 0.2384 | **5.916** (worst) |
+| typ_1p20V_25C | 0.01969 | 0.8954 |
+| slow_1p08V_125C | 0.00109 | 0.1186 |
+| fast_1p32V_m40C | 0.2387 | **5.907** (worst) |
 
 ## Area
 
