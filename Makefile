@@ -7,17 +7,14 @@ CELLS := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEFS  := $(CELLS:%=lef/%.lef)
 
-# characterised, and in Liberty
+# characterised, and in Liberty; the flip-flops' Verilog models are generated from it
 CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CHAR_CELLS := oc_tspc_dff_1 oc_tspc_dffr_1 oc_tspc_div2_1
+LIB_CELLS  := $(CHAR_CELLS) oc_pshrink_1
 
 # shared by every layout
 TEMPLATES := $(wildcard layout/templates/*.j2)
 GENERATOR := $(wildcard octick/layout/*.py)
-
-# Keep the sign-off log outside build/signoff/, which signoff empties at the start of
-# every run.
-SIGNOFF_LOG := build/log/signoff-central.log
 
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -56,7 +53,7 @@ lef/%.lef: build/gds/%.gds
 # CHARACTERISATION
 
 CHAR_SOURCES := $(wildcard octick/characterise/*.py) $(wildcard benches/char/*.j2) signoff/central.limits.toml
-EXTRACTED    := $(CHAR_CELLS:%=build/extracted/%.spice)
+EXTRACTED    := $(LIB_CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/central.toml --out build/signoff/extract-$* $*
@@ -69,7 +66,7 @@ build/char/.done: $(EXTRACTED) $(CHAR_SOURCES) | $(PYDEPS)
 
 # VIEWS
 
-CHAR_GDS    := $(CHAR_CELLS:%=build/gds/%.gds)
+CHAR_GDS    := $(LIB_CELLS:%=build/gds/%.gds)
 VIEWS       := $(wildcard octick/views/*.py)
 BUILT_LIBS  := $(CORNERS:%=build/lib/oc_central_%.lib)
 TYPICAL_LIB := build/lib/oc_central_typ_1p20V_25C.lib
@@ -106,7 +103,7 @@ docs/area.md: build/docs/area.md
 
 # DATASHEETS
 
-SHEET_CELLS   := $(CHAR_CELLS) oc_pshrink_1
+SHEET_CELLS   := $(LIB_CELLS)
 SHEET_FILES   := $(foreach cell,$(SHEET_CELLS),$(cell).md $(cell)_layout.svg $(cell)_wave.svg)
 BUILT_SHEETS  := $(SHEET_FILES:%=build/docs/datasheets/%)
 SHEET_SOURCES := $(wildcard octick/sheets/*.py) $(wildcard benches/sheets/*.j2) \
@@ -135,21 +132,67 @@ docs/datasheets/%: build/docs/datasheets/%
 	@mkdir -p $(dir $@)
 	cp $< $@
 
+# BLOCK
+
+# oc_syncgen through OpenROAD-flow-scripts, with the committed LEF and Liberty of our cells
+BLOCK_SOURCES := block/rtl/oc_syncgen.v $(wildcard block/flow/*)
+BLOCK_WORK    := build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/oc_syncgen/base
+BLOCK_FINAL   := $(addprefix build/block/6_final.,odb gds v sdc spef)
+BLOCK_BUILT   := $(BLOCK_FINAL) build/block/1_synth.v build/block/oc_syncgen.cdl
+BLOCK_LOG     := build/log/block-flow.log
+CELL_CDLS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+KIT_CDL        = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+EXPORT         = OC_MASTERS="$(KIT_CDL) $(CELL_CDLS)" openroad -no_init -exit block/flow/export.tcl
+
+.PHONY: block flow-report
+
+block: $(BLOCK_BUILT) build/docs/block/flow.md
+
+# The flow's own make keeps its log; only its tail is printed on a failure.
+$(BLOCK_BUILT) &: $(BLOCK_SOURCES) $(GDS) $(BUILT_LIBS) $(CELL_CDLS)
+	rm -rf $(BLOCK_WORK)
+	@mkdir -p $(BLOCK_WORK) $(dir $(BLOCK_LOG))
+	cd $(BLOCK_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/flow/config.mk) \
+	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$$(nproc) > $(abspath $(BLOCK_LOG)) 2>&1 \
+	  || { tail -n 30 $(BLOCK_LOG); echo "make: the flow failed; see $(BLOCK_LOG)" >&2; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.{odb,gds,v,sdc,spef} build/block/
+	OC_ODB=$(BLOCK_RESULTS)/1_synth.odb OC_VERILOG=build/block/1_synth.v $(EXPORT) >> $(BLOCK_LOG) 2>&1
+	OC_ODB=build/block/6_final.odb OC_CDL=build/block/oc_syncgen.cdl $(EXPORT) >> $(BLOCK_LOG) 2>&1
+	cat $(CELL_CDLS) >> build/block/oc_syncgen.cdl
+
+build/docs/block/flow.md: $(BLOCK_BUILT) block/flow/report.tcl $(wildcard octick/block/*.py) | $(PYDEPS)
+	$(PYTHON) -m octick.block report
+
+# Like area, this copies the built report over the committed one.
+flow-report: docs/block/flow.md
+
+docs/block/flow.md: build/docs/block/flow.md
+	@mkdir -p $(dir $@)
+	cp $< $@
+
 # SIGN-OFF
 
 # flat netlists in build/extracted/
 extract: gds
 	signoff extract signoff/central.toml
 
-# Check the last line too, because signoff also exits 0 for PARTIAL.
-signoff: gds
-	@mkdir -p $(dir $(SIGNOFF_LOG))
-	signoff run signoff/central.toml 2>&1 | tee $(SIGNOFF_LOG)
-	@last=$$(tail -n 1 $(SIGNOFF_LOG) | tr -d '\r'); \
-	case "$$last" in \
-	  "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
-	  *) echo "make: the last line of signoff is not SIGNOFF PASS or SIGNOFF OPEN: $$last" >&2; exit 1 ;; \
-	esac
+# Each configuration in turn, stopping at the first failure. The last line is checked too,
+# because signoff also exits 0 for PARTIAL. Logs stay outside build/signoff/, which signoff
+# empties at the start of every run.
+SIGNOFF_CONFIGS := central syncgen
+
+signoff: gds views block
+	@mkdir -p build/log
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/log/signoff-$$config.log; \
+	  signoff run signoff/$$config.toml 2>&1 | tee $$log; \
+	  last=$$(tail -n 1 $$log | tr -d '\r'); \
+	  case "$$last" in \
+	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
+	    *) echo "make: the last line of signoff run signoff/$$config.toml is not SIGNOFF PASS or SIGNOFF OPEN: $$last" >&2; exit 1 ;; \
+	  esac; \
+	done
 
 pytest: | $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
@@ -160,6 +203,7 @@ pytest: | $(PYDEPS)
 test:
 	$(MAKE) gds
 	$(MAKE) views
+	$(MAKE) block
 	$(MAKE) signoff
 	$(MAKE) sheets
 	$(MAKE) pytest

@@ -3,9 +3,10 @@ Design review
 =============
 
 This table holds the findings of the design review of the plan ("Design review of the
-plan (one round)", DR1 to DR10), the three cases of a second review of the plan, two
-findings of the review of the first two cells and two of oc_tspc_dffr_1, each with its
-severity, its fix and the test or run that covers it. A second table holds what the
+plan (one round)", DR1 to DR10), of the review of the block plan (BR1 to BR5), the three
+cases of a second review of the plan, the findings of the reviews of the cells and of the
+first place-and-route trials, each with its severity, its fix and the test or run that
+covers it. A second table holds what the
 characterisation found. Sections cited are those of
 "Octick cells for IHP SG13G2: architecture" unless another document is named.
 
@@ -111,7 +112,11 @@ prints it.
        with DONT_BUFFER_PORTS = 1 and SKIP_REPAIR_TIE_FANOUT = 1 (Sect. 5).
      - A pytest holding 6_final.v to the synthesised netlist plus the listed clock buffers
        and fill. lvs of signoff/syncgen.toml.
-     - Not built yet
+     - Built and passing. Every instance and net but the clock and the supplies is marked
+       dont_touch before the floorplan (``block/flow/keep_netlist.tcl``), and no repair
+       step runs after clock-tree synthesis. ``tests/test_block_netlist.py`` holds
+       6_final.v to 1_synth.v plus four clock-tree buffers, and the CDL to 6_final.v plus
+       fill. lvs of ``signoff run signoff/syncgen.toml`` passes.
    * - DR7, decoder inputs switch apart
      - An unregistered decoder sees a false state while c0 and c1 switch at different
        times, and a shrinker turns it into a false pulse.
@@ -119,7 +124,8 @@ prints it.
      - Registered one-hot outputs (Sect. 5).
      - The syncgen spec row on the Table 4.2 sequence, which counts every pulse above 10 %
        of VDD.
-     - Not built yet
+     - Built in ``block/rtl/oc_syncgen.v``, and routed. The bench of the sequence row is
+       not built yet (open item syncgen:spec:sequence).
    * - DR8, one Liberty file for two configurations
      - One Liberty file per corner cannot serve two cell configurations, since signoff
        judges every cell of the libs it is given.
@@ -151,6 +157,52 @@ prints it.
        octick.layout oc_tspc_div2_1``). The faults' timings in signoff's report.
      - Built and passing, both caught. The faults check took 31 s for both on 2 cores in
        the timed CI run (README).
+   * - BR1, Icarus test stuck at x
+     - oc_tspc_dff_1's model has no initial value, so c1 starts at x and every o_i stays
+       x. The Table 4.2 test then fails on a clean netlist and the decoder fault can catch
+       nothing.
+     - Medium, a check that cannot pass hides the fault it is for
+     - The testbench deposits each of the four counter states at time 0 through the
+       instance names, runs 16 cycles from each and compares with ``!==``.
+     - The Icarus Table 4.2 test and the fault swap_decoder_outputs.
+     - Not built yet (open items project:acceptance:icarus_table42 and
+       project:fault:swap_decoder_outputs)
+   * - BR2, CI over 60 minutes on two cores
+     - The central cells took 61.6 core-minutes in 36 min 51 s (84 % of two cores), so
+       120 core-minutes would take about 71 minutes. The use-case-4 cells would take the
+       characterisation about 2.2 times over its share.
+     - Medium, CI fails on time and no wrong result passes
+     - The budget is the wall time of ``taskset -c 0,1 .ci/run``, under 50 minutes, and the
+       characterisation must get 2.5 times faster before the use-case-4 cells join.
+     - ``taskset -c 0,1 .ci/run`` on a fresh clone, recorded in the README with its commit.
+     - Built for the central cells and the routed block (README, section "CI time"). The
+       faster characterisation is not built yet.
+   * - BR3, the library's routed check
+     - ``routed`` needs a block that uses every row cell of its configuration, and
+       oc_syncgen holds none of the library cells.
+     - Medium, a check that cannot pass
+     - library.toml's ``[routed]`` points at the use-case-4 block.
+     - library:routed
+     - Not built yet (open item project:config:library.toml)
+   * - BR4, energy per reference cycle
+     - An energy figure per 2.5 ns reference cycle would read as under the 375 fJ row,
+       which means per 10 ns synchronisation period.
+     - Medium, a stretch row passes by a unit slip
+     - One definition, per 10 ns synchronisation period, in the architecture and the
+       locked row.
+     - syncgen spec row energy_stretch and the bench's energy against a hand sum.
+     - Not built yet (open item project:stretch:energy_stretch)
+   * - BR5, reset released near a clock edge
+     - An asynchronous release of rst_n inside oc_tspc_dffr_1's recovery and removal
+       window (47 ps at tt, 78 ps at ss) leaves a partial o_i on all four one-hot
+       registers, and a runt first pulse.
+     - High, a runt synchronisation pulse reaches the oscillator
+     - rst_n passes through a two-flop release synchroniser of oc_tspc_dffr_1, asserted
+       at once and released on a clock edge.
+     - STA of the routed block (recovery and removal among its setup and hold checks,
+       ``docs/block/flow.md``), and the block bench releasing rst_n next to a clock edge.
+     - Built in the RTL and timed: the recovery and removal checks of u_o0 to u_o3 pass at
+       all three corners (``make block``). The bench is not built yet.
    * - Rhigh corners cancel
      - The spec's corners pair wcs resistors with 125 C and bcs with -40 C, where rhigh's
        process and temperature errors cancel. A slow-resistor die at room temperature
@@ -217,7 +269,21 @@ prints it.
      - ``tests/test_layout_pins.py``, with each limit one grid step inside and past. The
        extracted dff's glitch_dff figures stayed at 0.016 / 0.013 / 0.021 V after the
        move (``signoff run signoff/central.toml``).
-     - Built and passing. No place-and-route run has been made since the move.
+     - Built and passing. The routed oc_syncgen reaches every pin of its cells and passes
+       the kit's DRC in ``central:routed`` (``make block``).
+   * - Via1 pads at the cell's sides
+     - In a place-and-route trial of the four central cells the kit's DRC found one M1.b at
+       the right side of an oc_tspc_dffr_1. The router's Via1 pad on Q ended 35 nm inside
+       the cell, 0.165 um from the Metal1 of a sg13g2_decap_4 placed after routing.
+     - Medium, the router cannot see it, and only the kit's DRC of the block finds it
+     - The generator refuses a cell where a pad centred anywhere on a signal pin's Metal1
+       ends under 0.09 um inside the left or right side. oc_tspc_dffr_1 (Q, RESET_B) and
+       oc_pshrink_1 (Y) are redrawn.
+     - ``tests/test_layout_pins.py``, with each limit one grid step inside and past, and
+       the routed check of signoff/central.toml on oc_syncgen with the platform's fill.
+     - Built and passing. oc_syncgen, routed with 3 sg13g2_decap_4 and 32 sg13g2_decap_8
+       among its fill, passes the kit's DRC in ``central:routed`` and in
+       ``signoff run signoff/syncgen.toml``.
    * - Positive hold time of the flip-flop
      - A second simulation on the extracted oc_tspc_dff_1 gave a hold time of about
        +49 ps for D rising at tt, where the kit's sg13g2_dfrbpq_1 has about -47 ps. Two
@@ -228,8 +294,11 @@ prints it.
      - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
      - Built. The hold of D rising at the sharpest CLK and D is 49 / 84 / 32 ps at tt / ss
        / ff, and up to 446 ps at tt with slow D and CLK (``make char``, 2026-12-20). The
-       arcs check simulates each table at one grid point. The datasheet and the block's
-       timing are not built yet.
+       arcs check simulates each table at one grid point. In the routed oc_syncgen the
+       worst hold is u_rst0 to u_rst1, a Q wired straight to a D, with 16 / 55 / -4 ps of
+       slack at tt / ss / ff after the 50 ps clock uncertainty (``docs/block/flow.md``).
+       The netlist is kept as synthesised, so no hold buffer is added. The extracted block
+       bench at ff is not built yet (open item project:block:hold_slack_ff).
 
    * - Reset released near a clock edge
      - A scratch run on the extracted oc_tspc_dffr_1 released RESET_B 20 ps apart around

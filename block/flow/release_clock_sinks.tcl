@@ -1,0 +1,5 @@
+# Clock-tree synthesis reconnects the CLK pin of every sink, which a dont_touch instance
+# refuses. The sinks are freed here, and no later step repairs timing or design.
+foreach pin [get_pins -of_objects [get_nets clk]] {
+  unset_dont_touch [get_cells -of_objects $pin]
+}

@@ -1,0 +1,196 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import BlockError
+from .netlist import CLOCK_NAME
+
+BUILT = Path("build/block")
+REPORT_TCL = Path("block/flow/report.tcl")
+LIMITS = Path("signoff/syncgen.limits.toml")
+OUT = Path("build/docs/block/flow.md")
+KIT_LIB = "platforms/ihp-sg13g2/lib/sg13g2_stdcell_{}.lib"
+OUR_LIB = "lib/oc_central_{}.lib"
+OPENROAD_SECONDS = 300
+
+FILL = re.compile(r"^sg13g2_(fill|decap)_\d+$")
+LINE = re.compile(r"^oc_report (\S+(?: \S+)?) (.+)$")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "core_width_um", "core_height_um",
+           "die_width_um", "die_height_um")
+PATHS = ("setup_path", "hold_path")
+
+
+@dataclass
+class Corner:
+    name: str
+    figures: dict
+    instances: dict    # name: (master, area in um2)
+
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise BlockError(f"{limits}: {e}") from None
+    names = [c.get("name") for c in data.get("corner", [])]
+    if not names or not all(names):
+        raise BlockError(f"{limits}: no named [[corner]]")
+    return names
+
+
+def parse(text, source):
+    """The figures and instances of one report.tcl run; every one must be there once."""
+    figures, instances, done = {}, {}, False
+    for line in text.splitlines():
+        m = LINE.match(line.strip())
+        if not m:
+            continue
+        key, value = m[1], m[2].strip()
+        if key == "done":
+            done = True
+        elif key.startswith("no_liberty "):
+            raise BlockError(f"{source}: {key.split(' ', 1)[1]} ({value}) has no Liberty cell, "
+                             "so its timing is not known")
+        elif key in PATHS:
+            if key in figures:
+                raise BlockError(f"{source}: {key} is given twice")
+            figures[key] = value
+        elif key.startswith("instance "):
+            name = key.split(" ", 1)[1]
+            parts = value.split()
+            if len(parts) != 2 or name in instances:
+                raise BlockError(f"{source}: cannot read the instance line '{line.strip()}'")
+            instances[name] = (parts[0], number(parts[1], source, key))
+        elif key in FIGURES:
+            if key in figures:
+                raise BlockError(f"{source}: {key} is given twice")
+            figures[key] = number(value, source, key)
+        else:
+            raise BlockError(f"{source}: unknown figure '{key}'")
+    missing = [f for f in FIGURES + PATHS if f not in figures]
+    if not done or missing:
+        raise BlockError(f"{source}: the report did not finish"
+                         + (f"; missing {', '.join(missing)}" if missing else ""))
+    if not instances:
+        raise BlockError(f"{source}: no instance")
+    return figures, instances
+
+
+def number(text, source, key):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BlockError(f"{source}: {key} is '{text}', not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise BlockError(f"{source}: {key} is {value}, so no path was timed")
+    return value
+
+
+def run_corner(name, built=BUILT):
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise BlockError("FLOW_HOME is not set, so the kit's Liberty cannot be found")
+    if shutil.which("openroad") is None:
+        raise BlockError("openroad is not on PATH")
+    libs = [Path(flow) / KIT_LIB.format(name), Path(OUR_LIB.format(name))]
+    inputs = {"OC_ODB": built / "6_final.odb", "OC_SDC": built / "6_final.sdc",
+              "OC_SPEF": built / "6_final.spef"}
+    for path in [*libs, *inputs.values(), REPORT_TCL]:
+        if not Path(path).is_file():
+            raise BlockError(f"{path}: missing")
+    env = dict(os.environ, OC_LIBS=" ".join(str(lib) for lib in libs),
+               **{key: str(path) for key, path in inputs.items()})
+    log = built / f"report_{name}.log"
+    try:
+        done = subprocess.run(["openroad", "-no_init", "-exit", str(REPORT_TCL)], env=env,
+                              capture_output=True, text=True, timeout=OPENROAD_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{name}: OpenROAD did not finish in {OPENROAD_SECONDS} s") from None
+    log.write_text(done.stdout + done.stderr)
+    errors = [ln for ln in (done.stdout + done.stderr).splitlines()
+              if re.match(r"^(\[ERROR|Error:|\[WARNING STA-)", ln)]
+    if done.returncode != 0 or errors:
+        raise BlockError(f"{name}: OpenROAD failed (exit {done.returncode}, log {log}): "
+                         + " | ".join(errors[:5]))
+    figures, instances = parse(done.stdout, str(log))
+    return Corner(name=name, figures=figures, instances=instances)
+
+
+def kind(name, master):
+    if FILL.match(master):
+        return "fill"
+    if CLOCK_NAME.match(name):
+        return "clock tree"
+    return "ours" if master.startswith("oc_") else "kit"
+
+
+def page(results):
+    """The report page, from the corners' runs of one database."""
+    first = results[0]
+    for other in results[1:]:
+        if other.instances != first.instances:
+            raise BlockError(f"the runs at {first.name} and {other.name} read different databases")
+    f = first.figures
+    core = f["core_width_um"] * f["core_height_um"]
+    cells = {}
+    for name, (master, area) in first.instances.items():
+        count, _, group = cells.get(master, (0, area, kind(name, master)))
+        cells[master] = (count + 1, area, group)
+    placed = sum(count * area for count, area, group in cells.values() if group != "fill")
+
+    lines = [
+        "<!-- Generated by octick.block report from build/block (make block); "
+        "signoff's rebuilt check holds it to each new run. -->",
+        "",
+        "# oc_syncgen after place and route",
+        "",
+        "These are the figures of `make block`, which places and routes `block/rtl/oc_syncgen.v` "
+        "with OpenROAD-flow-scripts on the ihp-sg13g2 platform (OR_SEED 1), using the committed "
+        "LEF and Liberty of our cells and the flow settings in `block/flow/`. The netlist is "
+        "kept as synthesised, so only clock-tree buffers and fill are added.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| die | {f['die_width_um']:.2f} x {f['die_height_um']:.2f} um |",
+        f"| core | {f['core_width_um']:.2f} x {f['core_height_um']:.2f} um, {core:.1f} um2 |",
+        f"| cell area, fill left out | {placed:.1f} um2 |",
+        f"| utilisation | {100 * placed / core:.1f} % |",
+        "",
+        "## Instances",
+        "",
+        "| cell | kind | count | area (um2) |",
+        "|---|---|---|---|",
+    ]
+    order = {"ours": 0, "kit": 1, "clock tree": 2, "fill": 3}
+    for master, (count, area, group) in sorted(cells.items(), key=lambda c: (order[c[1][2]], c[0])):
+        lines.append(f"| {master} | {group} | {count} | {count * area:.2f} |")
+    lines += [
+        "",
+        "## Timing",
+        "",
+        "OpenSTA reads the final database with the kit's Liberty and ours at each corner, the "
+        "constraints of `block/flow/constraint.sdc` (2.5 ns clock, 50 ps uncertainty) and the "
+        "parasitics that OpenRCX extracted. The platform has one rules file for OpenRCX, so "
+        "every corner takes the same typical parasitics. Recovery and removal of the reset are "
+        "among the setup and hold checks.",
+        "",
+        "| corner | setup slack (ns) | worst setup path | hold slack (ns) | worst hold path |",
+        "|---|---|---|---|---|",
+    ]
+    for r in results:
+        g = r.figures
+        lines.append(f"| {r.name} | {g['setup_slack_ns']:.3f} | {g['setup_path']} | "
+                     f"{g['hold_slack_ns']:.3f} | {g['hold_path']} |")
+    return "\n".join(lines) + "\n"
+
+
+def report(out=OUT, built=BUILT, limits=LIMITS):
+    results = [run_corner(name, built) for name in corners(limits)]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(page(results))
+    return results

@@ -51,9 +51,12 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
 Signal pins are placed for the router's Via1 landing pads (0.29 x 0.21 um, either
 orientation). Two pads centred anywhere on two different pins and on Metal2 tracks 0.42 um
 apart must keep the 0.18 um Metal1 spacing (M1.b), because pin access checks each pad on
-its own. The generator refuses a cell that breaks this. The rule is stricter than the kit's
-cells keep (the A and Y pins of sg13g2_inv_1 break it), so the D and CLK pins of
-oc_tspc_dff_1 are staggered in y.
+its own. The rule is stricter than the kit's cells keep (the A and Y pins of sg13g2_inv_1
+break it), so the D and CLK pins of oc_tspc_dff_1 are staggered in y. A pad must also end
+0.09 um (half of M1.b) inside the cell's left and right sides, because the flow places
+fill and decap cells beside it after routing, where the router never sees their Metal1.
+The generator refuses a cell that breaks either rule. The Q and RESET_B pins of
+oc_tspc_dffr_1 and the Y pin of oc_pshrink_1 were redrawn for the second one.
 
 ## Timing views
 
@@ -63,8 +66,10 @@ decks from `benches/char/`). From the results `octick/views` writes the Liberty
 `lib/oc_central_CORNER.lib`, the Verilog models `verilog/oc_tspc_*.v` with specify delays
 from the typical Liberty, and the area table `docs/area.md`. The definitions (thresholds,
 input ramps, search criteria, leakage states) are in `docs/characterisation.md`. The pulse
-shrinker is left out of Liberty, because its only timing figure is its pulse, judged by its
-bench, and its Verilog model is written by hand from that bench's typical run.
+shrinker is characterised on the same netlist. Its Liberty has two arcs from A rising, to
+Y rising (the lead) and to Y falling (the lead plus the pulse), and Y has no function. Its
+pulse width is judged by its bench, and its Verilog model is written by hand from that
+bench's typical run.
 
 At typ, with a CLK transition of 0.0966 ns and a load of 0.0234 pF, oc_tspc_dff_1's
 clk-to-Q is 226 / 244 ps (rise / fall) against 260 / 247 ps for sg13g2_dfrbpq_1 (the kit's
@@ -73,7 +78,8 @@ kit cell's 112 / 112 ps, and its hold is 49 / -41 ps against -59 / -34 ps. The p
 limits the clock skew between two of our flip-flops in series. Leakage with the clock low is
 40 to 301 pW against a mean of 511 pW for the kit cell (`make char`, 2026-12-20). signoff's
 logic, liberty and arcs checks pass on these views at all three corners, except for the
-leakage comparison and the shrinker's absence, which are open items.
+leakage comparison, which is an open item. The arcs check does not simulate the shrinker,
+because its bench stands in.
 
 Each central cell has a datasheet, `docs/datasheets/NAME.md`, which `octick/sheets` writes
 after the sign-off run from the characterisation, the LEF and the run's `values.csv`. It
@@ -84,14 +90,55 @@ test` builds the pages, and a test holds the committed ones to them.
 
 What is not yet met or built is listed in `signoff/pending`.
 
+## The block oc_syncgen
+
+`block/rtl/oc_syncgen.v` is the power-clock synchronisation generator of the adiabatic-logic
+monograph (Sect. 4.4.1, Fig. 4.7, Table 4.2), built from the central cells.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | reference clock, f_ref = 400 MHz |
+| rst_n | input | active low, asserted at once and released on a clock edge; while low, s0 to s3 stay low and s0n to s3n high |
+| s0, s1, s2, s3 | output | synchronisation pulses for 0, 90, 180 and 270 degrees, T_pw each |
+| s0n, s1n, s2n, s3n | output | their inverted copies |
+
+The counter is oc_tspc_div2_1 (c0) and oc_tspc_dff_1 with a kit XOR (c1). Neither has a
+reset, so the counter steps through Table 4.2 from its power-up state. rst_n passes through
+a two-flop release synchroniser of oc_tspc_dffr_1, and four oc_tspc_dffr_1 register the
+one-hot decode of the counter's next state, so each o_i is high in exactly its state and
+cannot glitch. Four oc_pshrink_1 shrink the pulses, and synthesis adds the four inverters
+of the inverted copies.
+
+`make block` places and routes the block with OpenROAD-flow-scripts on the ihp-sg13g2
+platform (`block/flow/`), with the committed LEF and Liberty of our cells. It marks every
+instance and net but the clock and the supplies dont_touch before the floorplan, buffers no
+port and repairs nothing after clock-tree synthesis, so the routed netlist is the
+synthesised one plus the clock tree and the platform's fill. The platform's power grid
+wants a core of about 54 um, so the block has its own (Metal4 and Metal5 ring, Metal4
+straps). The CDL for LVS is written from the final database with `write_cdl`. The page
+`docs/block/flow.md` gives the core size, the instances and the slack at each corner.
+
+`signoff/syncgen.toml` judges the routed GDS against that CDL (drc, lvs, pex) and the
+block's area. `python3 -m octick.block area` synthesises the RTL twice with Yosys onto the
+typical Liberty, once with our cells and once with `block/kit_equivalents.v`, where each of
+our cells is a module of kit cells of the same function. It also counts the devices of the
+extracted layout against those of our synthesis plus the clock tree and fill, so the
+figure belongs to the routed block. On the routed block (`signoff run
+signoff/syncgen.toml`, 2026-12-20) it gives 542.5 um2 against 771.1 um2, a ratio of 0.704
+(limit 0.80, stretch 0.60). The block's benches on the extracted layout are open items.
+
 ## Build and test
 
 From the repository's root, on a machine with the tools below:
 
     make          # installs requirements.txt, then builds every cell's layout and LEF
-    make test     # builds every cell, characterises it and writes its views, runs
-                  # signoff run signoff/central.toml, writes the datasheets, then pytest
+    make block    # places and routes oc_syncgen and writes its CDL and flow page
+    make signoff  # builds what it reads, then signoff run signoff/central.toml and
+                  # signoff/syncgen.toml, stopping at the first failure
+    make test     # builds every cell, characterises it and writes its views, routes the
+                  # block, runs both sign-offs, writes the datasheets, then pytest
     make lef lib verilog area     # copy the built views over the committed ones
+    make flow-report              # copy the block's flow page over the committed one
     make datasheets               # copy the datasheets that `make test` built after its sign-off run
 
 `make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
@@ -110,8 +157,9 @@ accepts PASS and OPEN and fails on anything else.
 | ngspice | signoff's benches and the characterisation |
 | klayout | the kit's DRC deck, run by signoff. Its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
+| OpenROAD-flow-scripts, openroad | the block's place and route (`$FLOW_HOME`, platform ihp-sg13g2), its CDL and its timing report |
 | iverilog | pytests run the Verilog models in it |
-| sta, yosys | pytests read every Liberty file with OpenSTA and Yosys |
+| sta, yosys | pytests read every Liberty file with OpenSTA and Yosys; Yosys gives the block's two syntheses |
 | python3 >= 3.11 | the generator, the characteriser, the view and datasheet writers and the tests (jinja2, liberty-parser, matplotlib and pytest from `requirements.txt`, klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -160,7 +208,7 @@ octick/layout/                      the layout generator                  now
 octick/characterise/                the ngspice characteriser             now
 octick/views/                       Liberty, Verilog and area writers     now
 octick/sheets/                      the datasheet writer                  now
-octick/block/                                                             later
+octick/block/                       the block's area figure, flow page and netlist checks   now
 benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400
 benches/char/, benches/sheets/      characterisation and datasheet deck templates   now
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
@@ -170,9 +218,12 @@ doc/design_review.rst               review findings with their tests      now
 docs/studies/                       design studies, with their inputs      now: pshrink-delay
 docs/characterisation.md, docs/area.md   how the cells are characterised; the area table (generated)   now
 docs/datasheets/                    datasheets, generated after the sign-off run   now
-block/{rtl, kit_equivalents.v, flow/, tb/}   the block oc_syncgen         later
+block/{rtl, kit_equivalents.v, flow/}   the block oc_syncgen              now
+block/tb/                           the block's Icarus testbench          later
+docs/block/                         the block's flow page (generated)     now
 signoff/central.toml, central.limits.toml (locked), pending              now
-signoff/{syncgen, library}.toml and their limits                          later
+signoff/syncgen.toml, syncgen.limits.toml (locked)                       now
+signoff/library.toml and its limits                                      later
 tests/, tests/cases/, tests/faults/  pytest, its inputs, planted faults   now
 tests/fixtures/                     files from elsewhere                  later
 ```
