@@ -135,31 +135,18 @@ docs/datasheets/%: build/docs/datasheets/%
 # BLOCK
 
 # oc_syncgen through OpenROAD-flow-scripts, with the committed LEF and Liberty of our cells
-BLOCK_SOURCES := block/rtl/oc_syncgen.v $(wildcard block/flow/*)
-BLOCK_WORK    := build/block/orfs
-BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/oc_syncgen/base
-BLOCK_FINAL   := $(addprefix build/block/6_final.,odb gds v sdc spef)
-BLOCK_BUILT   := $(BLOCK_FINAL) build/block/1_synth.v build/block/oc_syncgen.cdl
-BLOCK_LOG     := build/log/block-flow.log
+BLOCK_SOURCES := block/rtl/oc_syncgen.v $(wildcard block/flow/*) octick/block/flow.py
+BLOCK_BUILT   := $(addprefix build/block/,1_synth.v oc_syncgen.cdl) \
+                 $(addprefix build/block/6_final.,odb gds v sdc spef)
 CELL_CDLS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
-KIT_CDL        = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-EXPORT         = OC_MASTERS="$(KIT_CDL) $(CELL_CDLS)" openroad -no_init -exit block/flow/export.tcl
 
 .PHONY: block flow-report
 
 block: $(BLOCK_BUILT) build/docs/block/flow.md
 
-# The flow's own make keeps its log; only its tail is printed on a failure.
-$(BLOCK_BUILT) &: $(BLOCK_SOURCES) $(GDS) $(BUILT_LIBS) $(CELL_CDLS)
-	rm -rf $(BLOCK_WORK)
-	@mkdir -p $(BLOCK_WORK) $(dir $(BLOCK_LOG))
-	cd $(BLOCK_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/flow/config.mk) \
-	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$$(nproc) > $(abspath $(BLOCK_LOG)) 2>&1 \
-	  || { tail -n 30 $(BLOCK_LOG); echo "make: the flow failed; see $(BLOCK_LOG)" >&2; exit 1; }
-	cp $(BLOCK_RESULTS)/6_final.{odb,gds,v,sdc,spef} build/block/
-	OC_ODB=$(BLOCK_RESULTS)/1_synth.odb OC_VERILOG=build/block/1_synth.v $(EXPORT) >> $(BLOCK_LOG) 2>&1
-	OC_ODB=build/block/6_final.odb OC_CDL=build/block/oc_syncgen.cdl $(EXPORT) >> $(BLOCK_LOG) 2>&1
-	cat $(CELL_CDLS) >> build/block/oc_syncgen.cdl
+# The flow keeps its log in build/log/block-flow.log.
+$(BLOCK_BUILT) &: $(BLOCK_SOURCES) $(GDS) $(BUILT_LIBS) $(CELL_CDLS) | $(PYDEPS)
+	$(PYTHON) -m octick.block flow
 
 build/docs/block/flow.md: $(BLOCK_BUILT) block/flow/report.tcl $(wildcard octick/block/*.py) | $(PYDEPS)
 	$(PYTHON) -m octick.block report

@@ -8,9 +8,11 @@ from . import BlockError, area, devices, flow
 def parse(argv):
     p = argparse.ArgumentParser(prog="python3 -m octick.block",
                                 description="Figures of the block oc_syncgen.")
-    p.add_argument("figure", choices=("area", "report"),
-                   help="area: both syntheses against the layout; report: the routed block's "
-                        f"page, {flow.OUT}")
+    p.add_argument("figure", choices=("area", "flow", "synth", "report", "page"),
+                   help="area: both syntheses against the layout; flow: place and route into "
+                        f"{flow.BUILT}; synth: the flow's synthesis alone; report: the routed "
+                        f"block's page, {flow.OUT}; page: the block's page after the sign-off "
+                        "run, with options of its own (page --help)")
     p.add_argument("--lib", action="append",
                    help="Liberty of our cells (may be repeated; default "
                         f"{', '.join(str(lib) for lib in area.OUR_LIBS)})")
@@ -29,14 +31,21 @@ def parse(argv):
 
 
 def main(argv):
+    if argv[:1] == ["page"]:
+        from . import page
+        return page.main(argv[1:])
     args = parse(argv)
-    if args.figure == "report":
+    if args.figure != "area":
         try:
-            flow.report()
+            if args.figure == "report":
+                flow.report()
+                written = [flow.OUT]
+            else:
+                written = flow.place_and_route(synth_only=args.figure == "synth")
         except BlockError as e:
             print(f"octick.block: {e}", file=sys.stderr)
             return 1
-        print(f"octick.block: wrote {flow.OUT}")
+        print(f"octick.block: wrote {', '.join(str(path) for path in written)}")
         return 0
     try:
         netlist = devices.netlist_path(args.netlist)

@@ -10,6 +10,14 @@ from . import BlockError
 from .netlist import CLOCK_NAME
 
 BUILT = Path("build/block")
+WORK = BUILT / "orfs"
+RESULTS = WORK / "results/ihp-sg13g2/oc_syncgen/base"
+CONFIG = Path("block/flow/config.mk")
+EXPORT_TCL = Path("block/flow/export.tcl")
+FLOW_LOG = Path("build/log/block-flow.log")
+FINAL = ("odb", "gds", "v", "sdc", "spef")
+CELLS = Path("cells")
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 REPORT_TCL = Path("block/flow/report.tcl")
 LIMITS = Path("signoff/syncgen.limits.toml")
 OUT = Path("build/docs/block/flow.md")
@@ -23,6 +31,83 @@ FIGURES = ("setup_slack_ns", "hold_slack_ns", "core_width_um", "core_height_um",
            "die_width_um", "die_height_um")
 PATHS = ("setup_path", "hold_path")
 
+
+# PLACE AND ROUTE
+
+def tool(name):
+    if shutil.which(name) is None:
+        raise BlockError(f"{name} is not on PATH")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set")
+    return Path(value)
+
+
+def openroad_export(log, **env):
+    """One run of export.tcl, which must print its last line."""
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(EXPORT_TCL)],
+                          env=dict(os.environ, **env), capture_output=True, text=True,
+                          timeout=OPENROAD_SECONDS)
+    with open(log, "a") as f:
+        f.write(done.stdout + done.stderr)
+    if done.returncode != 0 or "OCTICK EXPORT DONE" not in done.stdout:
+        raise BlockError(f"OpenROAD did not finish {EXPORT_TCL} (exit {done.returncode}); "
+                         f"see {log}")
+
+
+def place_and_route(synth_only=False, built=BUILT, log=FLOW_LOG):
+    """Run the flow from an empty folder, and write build/block/1_synth.v and, unless
+    synth_only, the final database, GDS, netlist, constraints, parasitics and the CDL."""
+    flow, pdk = environment("FLOW_HOME"), environment("PDK_ROOT")
+    for name in ("make", "openroad", "yosys"):
+        tool(name)
+    masters = [pdk / KIT_CDL] + sorted(CELLS.glob("*/*.cdl"))
+    for path in [CONFIG, EXPORT_TCL, *masters]:
+        if not path.is_file():
+            raise BlockError(f"{path}: missing")
+
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    built.mkdir(parents=True, exist_ok=True)
+    outputs = [built / "1_synth.v"]
+    if not synth_only:
+        outputs += [built / f"6_final.{ext}" for ext in FINAL] + [built / "oc_syncgen.cdl"]
+    for path in outputs:
+        path.unlink(missing_ok=True)
+
+    command = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={CONFIG.resolve()}",
+               f"WORK_HOME={WORK.resolve()}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
+    if synth_only:
+        command.append("synth")
+    with open(log, "w") as f:
+        done = subprocess.run(command, cwd=WORK, stdout=f, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
+        raise BlockError(f"the flow failed (exit {done.returncode}); see {log}:\n{tail}")
+
+    openroad_export(log, OC_ODB=str(RESULTS / "1_synth.odb"), OC_VERILOG=str(built / "1_synth.v"))
+    if not synth_only:
+        for ext in FINAL:
+            shutil.copy(RESULTS / f"6_final.{ext}", built / f"6_final.{ext}")
+        cdl = built / "oc_syncgen.cdl"
+        openroad_export(log, OC_ODB=str(built / "6_final.odb"), OC_CDL=str(cdl),
+                        OC_MASTERS=" ".join(str(m) for m in masters))
+        # the CDL carries our cells' subcircuits, which LVS reads from it
+        with open(cdl, "a") as f:
+            for master in masters[1:]:
+                f.write("\n" + master.read_text())
+    missing = [str(p) for p in outputs if not p.is_file()]
+    if missing:
+        raise BlockError(f"the flow wrote no {', '.join(missing)}; see {log}")
+    return outputs
+
+
+# REPORT
 
 @dataclass
 class Corner:
