@@ -2,10 +2,12 @@ syncgen: oc_syncgen, routed and extracted, at 400 MHz from reset: Table 4.2 sequ
 .param vdd=1.2
 .param per=2.5n t0=1n tedge=50p
 
-* rst_n is released 2 reference cycles in, 120 ps after the clock's edge at the block's
-* clk pin. The clock tree reaches the release synchroniser's CLK pins about 0.14 ns after
-* clk at tt (docs/block/flow.md), so the release falls inside their recovery window.
-.param trel={t0+2*per+120p}
+* rst_n is released 2 reference cycles in, 165 ps after the clock's edge at the source.
+* Both pass the same two inverters, and the clock tree reaches the release synchroniser's
+* CLK pins 177 / 280 / 114 ps after the block's clk pin at tt / ss / ff (a scratch probe of
+* this netlist). The release then comes about 10 ps before that edge at tt, inside the
+* recovery window, and 115 ps before it at ss and 50 ps after it at ff.
+.param trel={t0+2*per+165p}
 
 * SUPPLIES
 * VDD feeds the block alone, so its charge is the block's energy. The drivers and loads

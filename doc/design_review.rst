@@ -124,8 +124,9 @@ prints it.
      - Registered one-hot outputs (Sect. 5).
      - The syncgen spec row on the Table 4.2 sequence, which counts every pulse above 10 %
        of VDD.
-     - Built in ``block/rtl/oc_syncgen.v``, and routed. The bench of the sequence row is
-       not built yet (open item syncgen:spec:sequence).
+     - Built and passing. The bench syncgen on the extracted block counts no cycle out of
+       Table 4.2 and no missing or extra pulse at tt, ss and ff (``signoff run
+       signoff/syncgen.toml --release``, 2026-12-20).
    * - DR8, one Liberty file for two configurations
      - One Liberty file per corner cannot serve two cell configurations, since signoff
        judges every cell of the libs it is given.
@@ -146,7 +147,9 @@ prints it.
      - Fault swap_decoder_outputs on the Icarus Table 4.2 test (command, says), and its
        release twin through place and route on spec:sequence. Block benches at corners
        only.
-     - Not built yet
+     - Built and passing. The gate is caught in 12 s by the flow's synthesis alone, and the
+       release twin's routed block gives 18 to 20 sequence errors (``signoff run
+       signoff/syncgen.toml --release``, 2026-12-20).
    * - DR10, fault builds re-run the chain
      - Fault builds that re-run the whole chain cost about 190 CPU-minutes.
      - Medium, CI overruns its budget
@@ -164,9 +167,11 @@ prints it.
      - Medium, a check that cannot pass hides the fault it is for
      - The testbench deposits each of the four counter states at time 0 through the
        instance names, runs 16 cycles from each and compares with ``!==``.
-     - The Icarus Table 4.2 test and the fault swap_decoder_outputs.
-     - Not built yet (open items project:acceptance:icarus_table42 and
-       project:fault:swap_decoder_outputs)
+     - The Icarus Table 4.2 test (``tests/test_block_icarus.py``) and the fault
+       swap_decoder_outputs.
+     - Built and passing. From each of the four start states the synthesised and the
+       routed netlists give no error in 6 reset cycles and 32 after the release, and the
+       fault fails the test with "Table 4.2 wants".
    * - BR2, CI over 60 minutes on two cores
      - The central cells took 61.6 core-minutes in 36 min 51 s (84 % of two cores), so
        120 core-minutes would take about 71 minutes. The use-case-4 cells would take the
@@ -175,8 +180,8 @@ prints it.
      - The budget is the wall time of ``taskset -c 0,1 .ci/run``, under 50 minutes, and the
        characterisation must get 2.5 times faster before the use-case-4 cells join.
      - ``taskset -c 0,1 .ci/run`` on a fresh clone, recorded in the README with its commit.
-     - Built for the central cells and the routed block (README, section "CI time"). The
-       faster characterisation is not built yet.
+     - Built for the central cells and the routed block, whose CI took 42 min 32 s at
+       515d9ab (README, section "CI time"). The faster characterisation is not built yet.
    * - BR3, the library's routed check
      - ``routed`` needs a block that uses every row cell of its configuration, and
        oc_syncgen holds none of the library cells.
@@ -190,8 +195,11 @@ prints it.
      - Medium, a stretch row passes by a unit slip
      - One definition, per 10 ns synchronisation period, in the architecture and the
        locked row.
-     - syncgen spec row energy_stretch and the bench's energy against a hand sum.
-     - Not built yet (open item project:stretch:energy_stretch)
+     - syncgen spec row energy_stretch and the bench's energy against a hand sum
+       (``tests/test_block_figures.py``).
+     - Built. The bench integrates the block's own supply over whole 10 ns periods: 1760 /
+       1331 / 2422 fJ at tt / ss / ff, against a hand sum of 1337 fJ at tt. The stretch
+       row is missed (open item project:stretch:energy_stretch).
    * - BR5, reset released near a clock edge
      - An asynchronous release of rst_n inside oc_tspc_dffr_1's recovery and removal
        window (47 ps at tt, 78 ps at ss) leaves a partial o_i on all four one-hot
@@ -201,8 +209,10 @@ prints it.
        at once and released on a clock edge.
      - STA of the routed block (recovery and removal among its setup and hold checks,
        ``docs/block/flow.md``), and the block bench releasing rst_n next to a clock edge.
-     - Built in the RTL and timed: the recovery and removal checks of u_o0 to u_o3 pass at
-       all three corners (``make block``). The bench is not built yet.
+     - Built and passing. The recovery and removal checks of u_o0 to u_o3 pass at all three
+       corners (``make block``). The bench syncgen releases rst_n 167 ps after the clock
+       edge at the block's pin, about 10 ps before the synchroniser's clock edge at tt, and
+       the first pulse is whole at every corner.
    * - Rhigh corners cancel
      - The spec's corners pair wcs resistors with 125 C and bcs with -40 C, where rhigh's
        process and temperature errors cancel. A slow-resistor die at room temperature
@@ -298,7 +308,8 @@ prints it.
        worst hold is u_rst0 to u_rst1, a Q wired straight to a D, with 16 / 55 / -4 ps of
        slack at tt / ss / ff after the 50 ps clock uncertainty (``docs/block/flow.md``).
        The netlist is kept as synthesised, so no hold buffer is added. The extracted block
-       bench at ff is not built yet (open item project:block:hold_slack_ff).
+       at ff releases its reset and follows Table 4.2 (bench syncgen), which shows the path
+       without any uncertainty (open item project:block:hold_slack_ff).
 
    * - Reset released near a clock edge
      - A scratch run on the extracted oc_tspc_dffr_1 released RESET_B 20 ps apart around

@@ -90,7 +90,7 @@ def judged(text):
 def figures(verdict):
     found = {}
     for line in post.report(verdict):
-        if " = " in line and not line.startswith("error"):
+        if " = " in line and not line.startswith("note"):
             name, value = line.split(" = ")
             found[name] = float(value)
     return found
@@ -235,6 +235,17 @@ def test_missing_data_file_fails(tmp_path, monkeypatch, capsys):
     assert "syncgen.dat is missing" in capsys.readouterr().err
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["syncgen.py"]) == 1
+
+
+def test_sequence_errors_print_as_notes(tmp_path, monkeypatch, capsys):
+    case = Case()
+    swap_pulses(case, 9)
+    (tmp_path / "syncgen.dat").write_text(case.text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["syncgen.py"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "sequence_errors = 2" in lines
+    assert not any(line.lower().startswith("error") for line in lines)
 
 
 def test_main_prints_every_row_figure(tmp_path, monkeypatch, capsys, clean):

@@ -118,14 +118,46 @@ wants a core of about 54 um, so the block has its own (Metal4 and Metal5 ring, M
 straps). The CDL for LVS is written from the final database with `write_cdl`. The page
 `docs/block/flow.md` gives the core size, the instances and the slack at each corner.
 
-`signoff/syncgen.toml` judges the routed GDS against that CDL (drc, lvs, pex) and the
-block's area. `python3 -m octick.block area` synthesises the RTL twice with Yosys onto the
-typical Liberty, once with our cells and once with `block/kit_equivalents.v`, where each of
-our cells is a module of kit cells of the same function. It also counts the devices of the
-extracted layout against those of our synthesis plus the clock tree and fill, so the
-figure belongs to the routed block. On the routed block (`signoff run
-signoff/syncgen.toml`, 2026-12-20) it gives 542.5 um2 against 771.1 um2, a ratio of 0.704
-(limit 0.80, stretch 0.60). The block's benches on the extracted layout are open items.
+`signoff/syncgen.toml` judges the routed GDS against that CDL (drc, lvs, pex), the block's
+area and its bench on the extracted layout. `python3 -m octick.block area` synthesises the
+RTL twice with Yosys onto the typical Liberty, once with our cells and once with
+`block/kit_equivalents.v`, where each of our cells is a module of kit cells of the same
+function. It also counts the devices of the extracted layout against those of our
+synthesis plus the clock tree and fill, so the figure belongs to the routed block. It gives
+542.5 um2 against 771.1 um2, a ratio of 0.704 (limit 0.80, stretch 0.60).
+
+The bench `syncgen` (`benches/syncgen.sp`, judged by `benches/syncgen.py`) drives the
+extracted block at 400 MHz through kit inverters, loads every output with a sg13g2_inv_4 and
+releases rst_n near the synchroniser's clock edge. From the first pulse on it judges every
+reference cycle against Table 4.2 and counts every excursion of an s_i above 10 % of VDD.
+`signoff run signoff/syncgen.toml --release` (2026-12-20) gave:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| cycles out of Table 4.2, missing or extra pulses | 0 | 0 | 0 | 0 |
+| cycles judged | at least 16 | 20 | 20 | 19 |
+| T_pw of s0 to s3 (ns) | 0.972 to 1.528 | 1.159 to 1.167 | 1.283 to 1.299 | 1.125 to 1.130 |
+| phase spacing (ns) | 2.222 to 2.778 | 2.482 to 2.509 | 2.471 to 2.514 | 2.489 to 2.505 |
+| largest skew of an inverted copy (ns) | 0.278 | 0.140 | 0.222 | 0.089 |
+| energy per 10 ns period (fJ) | 375 (stretch) | 1760 | 1331 | 2422 |
+
+At ss and -40 C the longest pulse is 1.363 ns. The energy misses the stretch row, which
+compares the whole block with the monograph's state machine alone; the four shrinkers take
+about 790 fJ of the 1760 fJ at tt. `tests/test_block_figures.py` holds the block's T_pw at tt
+to the cell alone with the block's load and wire (1.160 to 1.162 ns) within 15 ps, and the
+energy to a hand sum of its parts (1337 fJ at tt) within a factor of 1.5.
+
+`tests/test_block_icarus.py` runs the testbench `block/tb/tb_oc_syncgen.v` in Icarus on the
+synthesised and the routed netlist, with the kit's Verilog and ours, once from each of the four
+counter states, which it deposits at time 0 because the counter has no reset. Each run
+judges 6 cycles with rst_n low or just released and 32 after it against Table 4.2. The fault
+swap_decoder_outputs swaps two decode terms in the RTL and must fail this test after the
+flow's synthesis alone; its release twin re-runs place and route and must fail the bench's
+sequence row. Both were caught in the run above.
+
+The block's page, `docs/block/oc_syncgen.md`, is written by `python3 -m octick.block page`
+after the sign-off run, with the figures of each corner, the two syntheses, a waveform from
+its own ngspice run and a drawing of the routed layout.
 
 ## Build and test
 
@@ -136,9 +168,11 @@ From the repository's root, on a machine with the tools below:
     make signoff  # builds what it reads, then signoff run signoff/central.toml and
                   # signoff/syncgen.toml, stopping at the first failure
     make test     # builds every cell, characterises it and writes its views, routes the
-                  # block, runs both sign-offs, writes the datasheets, then pytest
+                  # block, runs both sign-offs, writes the datasheets and the block page,
+                  # then pytest on every core
     make lef lib verilog area     # copy the built views over the committed ones
     make flow-report              # copy the block's flow page over the committed one
+    make block-datasheet          # copy the block page that `make test` built after its sign-off run
     make datasheets               # copy the datasheets that `make test` built after its sign-off run
 
 `make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
@@ -158,17 +192,18 @@ accepts PASS and OPEN and fails on anything else.
 | klayout | the kit's DRC deck, run by signoff. Its Python module `klayout.db` (the machine's own, not from PyPI) adds the pSD band to each generated GDS |
 | netgen | LVS, run by signoff |
 | OpenROAD-flow-scripts, openroad | the block's place and route (`$FLOW_HOME`, platform ihp-sg13g2), its CDL and its timing report |
-| iverilog | pytests run the Verilog models in it |
+| iverilog | pytests run the Verilog models and the block's Table 4.2 testbench in it |
 | sta, yosys | pytests read every Liberty file with OpenSTA and Yosys; Yosys gives the block's two syntheses |
-| python3 >= 3.11 | the generator, the characteriser, the view and datasheet writers and the tests (jinja2, liberty-parser, matplotlib and pytest from `requirements.txt`, klayout.db from the machine) |
+| python3 >= 3.11 | the generator, the characteriser, the view and datasheet writers and the tests (jinja2, liberty-parser, matplotlib, pytest and pytest-xdist from `requirements.txt`, klayout.db from the machine) |
 | make, patch, git, rsync | make runs the build, signoff plants faults with patch in a copy listed by git, and rsync copies the locked limits. `.ci/run` installs those missing |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 ## CI time
 
-CI must end within 60 minutes on a 2-core machine, a budget of 120 core-minutes ("Octick
-cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
-`taskset -c 0,1 .ci/run` with the commit it ran on.
+CI must end within 60 minutes on whatever machine it gets, and a later one may have two
+cores. The budget is therefore the wall time of `taskset -c 0,1 .ci/run`, which must stay
+under 50 minutes ("Octick cells for IHP SG13G2: architecture", Sect. 6). We record it with
+the commit it ran on.
 
 | run | wall time | core time (user + sys) | commit |
 |---|---|---|---|
@@ -176,6 +211,14 @@ cells for IHP SG13G2: architecture", Sect. 6). We record the wall time of
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 6 min 2 s | 7 min 41 s | 1df14d4 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 10 min 12 s | 16 min 14 s | 731ae94 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 36 min 51 s | 61 min 37 s | faa5a70 |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 42 min 32 s | 70 min 47 s | 515d9ab |
+
+The run at 515d9ab added oc_pshrink_1's characterisation, the block's place and route and
+`signoff run signoff/syncgen.toml` with its area bench only. signoff reported 315 s for arcs,
+497 s for the logic and spec groups, 161 s for abutment, 105 s for the routed check and 93 s
+for four faults of the central cells, and about 60 s for the block. pytest took 346 s for
+577 tests in one process. Other work, a release run of the block and two helpers' runs, used
+the machine's other six cores meanwhile.
 
 The run at faa5a70 built and characterised the four central cells, wrote their views, ran
 `signoff run signoff/central.toml` with the fmin, fmax and energy benches, wrote the
@@ -208,8 +251,8 @@ octick/layout/                      the layout generator                  now
 octick/characterise/                the ngspice characteriser             now
 octick/views/                       Liberty, Verilog and area writers     now
 octick/sheets/                      the datasheet writer                  now
-octick/block/                       the block's area figure, flow page and netlist checks   now
-benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400
+octick/block/                       the block's flow, area figure, pages and netlist checks   now
+benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400, syncgen
 benches/char/, benches/sheets/      characterisation and datasheet deck templates   now
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
 verilog/                            Verilog models                        now (the TSPC cells' are generated; oc_pshrink_1's one-shot takes its run's figures)
@@ -219,8 +262,8 @@ docs/studies/                       design studies, with their inputs      now: 
 docs/characterisation.md, docs/area.md   how the cells are characterised; the area table (generated)   now
 docs/datasheets/                    datasheets, generated after the sign-off run   now
 block/{rtl, kit_equivalents.v, flow/}   the block oc_syncgen              now
-block/tb/                           the block's Icarus testbench          later
-docs/block/                         the block's flow page (generated)     now
+block/tb/                           the block's Icarus testbench          now
+docs/block/                         the block's flow page and its page with figures (generated)   now
 signoff/central.toml, central.limits.toml (locked), pending              now
 signoff/syncgen.toml, syncgen.limits.toml (locked)                       now
 signoff/library.toml and its limits                                      later
