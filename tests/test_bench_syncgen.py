@@ -138,6 +138,26 @@ def test_spacing_picks_both_ends(order):
     assert found["spacing_min_ns"] == pytest.approx(PER - 0.1, abs=0.002)
 
 
+@pytest.mark.parametrize("late", [5, 16], ids=["late_copy_early", "late_copy_last"])
+def test_largest_skew_of_any_copy(late):
+    # every copy trails its signal by 0.05 ns, and one copy of one pulse by 0.2 ns
+    case = Case()
+    rise = case.edges[late] + case.lead
+    text = case.text().splitlines()
+    (i,) = [i for i in range(4) if any(abs(r - rise) < 1e-9 for r, _ in case.pulses[i])]
+    column = 1 + post.COLUMNS.index(f"v(s{i}n)")
+    lines = [text[0]]
+    for line in text[1:]:
+        values = line.split()
+        t = float(values[0]) * 1e9
+        if rise - 1 < t < rise + 2:
+            high = level(t, [rise - EDGE / 2 + 0.2], [rise + 1.2 - EDGE / 2 + 0.2])
+            values[column] = f"{(1 - high) * VDD:.6e}"
+        lines.append(" ".join(values))
+    found = figures(judged("\n".join(lines) + "\n"))
+    assert found["complement_skew_ns"] == pytest.approx(0.2, abs=0.002)
+
+
 # FAULTS THE BENCH MUST COUNT
 def swap_pulses(case, k):
     """The pulse of cycle k moves to the next output."""
@@ -193,6 +213,24 @@ def test_runt_at_ten_percent(height, counted):
         lines.append(" ".join(values))
     errors = judged("\n".join(lines) + "\n").errors
     assert any("s3" in e for e in errors) == counted, errors
+
+
+@pytest.mark.parametrize("share, counted", [(0.09, False), (0.11, True)])
+def test_counter_bit_off_its_rail(share, counted):
+    # c0 sags to a share of VDD below its high rail where cycle 9 (state 01) is sampled
+    case = Case()
+    at = case.edges[10] - post.STATE_AT_NS
+    text = case.text().splitlines()
+    column = 1 + post.COLUMNS.index("v(xdut.c0)")
+    lines = [text[0]]
+    for line in text[1:]:
+        values = line.split()
+        t = float(values[0]) * 1e9
+        if abs(t - at) < 0.1 and float(values[column]) > VDD / 2:
+            values[column] = f"{(1 - share) * VDD:.6e}"
+        lines.append(" ".join(values))
+    errors = judged("\n".join(lines) + "\n").errors
+    assert any("off its rails" in e for e in errors) == counted, errors
 
 
 @pytest.mark.parametrize("first, late", [(5, False), (6, True)])
