@@ -1,6 +1,3 @@
-# OpenROAD-flow-scripts configuration of oc_syncgen on the ihp-sg13g2 platform.
-# The project's Makefile runs it with WORK_HOME under build/block.
-
 OCTICK := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 OC_CELLS := oc_tspc_dff_1 oc_tspc_dffr_1 oc_tspc_div2_1 oc_pshrink_1
 
@@ -28,8 +25,9 @@ export PDN_TCL = $(OCTICK)/block/flow/pdn.tcl
 export PLACE_DENSITY = 0.60
 
 # NETLIST KEPT AS SYNTHESISED
-# Every instance and every net but the clock is marked dont_touch before the floorplan,
-# so that no step resizes, unbuffers or buffers. Clock-tree synthesis still buffers clk.
+# Every instance and every net but the clock and the supplies is marked dont_touch before
+# the floorplan, so that no step resizes, unbuffers or buffers. Clock-tree synthesis still
+# buffers clk.
 export PRE_FLOORPLAN_TCL = $(OCTICK)/block/flow/keep_netlist.tcl
 export PRE_CTS_TCL = $(OCTICK)/block/flow/release_clock_sinks.tcl
 export DONT_BUFFER_PORTS = 1

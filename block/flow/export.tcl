@@ -1,5 +1,4 @@
-# Writes the netlist of one database as Verilog (OC_VERILOG) or as CDL with its fill for
-# LVS (OC_CDL, with OC_MASTERS the cells' CDL files). OpenROAD reads one database a run.
+# OpenROAD reads one database a run, so each netlist is a run of its own.
 
 read_db $::env(OC_ODB)
 if { [info exists ::env(OC_VERILOG)] } {

@@ -1,6 +1,5 @@
-# Timing of the routed oc_syncgen at one corner, and its floorplan figures, printed as
-# "oc_report NAME VALUE" lines for octick.block.
-# Environment: OC_ODB, OC_SDC, OC_SPEF, OC_LIBS (the corner's Liberty files).
+# octick.block reads the "oc_report NAME VALUE" lines. OC_LIBS holds one corner's Liberty
+# files, and OC_ODB, OC_SDC and OC_SPEF the routed block's.
 
 proc say { name value } {
   puts "oc_report $name $value"
