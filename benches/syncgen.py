@@ -9,7 +9,6 @@ SIGNALS = ("vdd", "clk", "rst_n", "c0", "c1", "s0", "s1", "s2", "s3", "s0n", "s1
 COLUMNS = ("v(vdd)", "v(clk)", "v(rst_n)", "v(xdut.c0)", "v(xdut.c1)", "v(s0)", "v(s1)", "v(s2)",
            "v(s3)", "v(s0n)", "v(s1n)", "v(s2n)", "v(s3n)", "i(vdd)")
 PER_NS = 2.5                # reference period
-PERIODS_NS = 4 * PER_NS     # synchronisation period
 PULSE = 0.1                 # of VDD: any excursion above it is a pulse
 FIRST_WITHIN = 4            # reference edges after the release by which s pulses must start
 SETTLE = 4                  # judged cycles before the energy window opens
