@@ -163,9 +163,9 @@ docs/block/flow.md: build/docs/block/flow.md
 BLOCK_PAGE_FILES   := oc_syncgen.md oc_syncgen_layout.svg oc_syncgen_wave.svg
 BUILT_BLOCK_PAGE   := $(BLOCK_PAGE_FILES:%=build/docs/block/%)
 BLOCK_PAGE_SOURCES := octick/block/page.py octick/block/stat.py $(wildcard octick/sheets/*.py) \
-                      benches/sheets/syncgen_wave.sp.j2 block/rtl/oc_syncgen.v \
-                      signoff/syncgen.toml signoff/syncgen.limits.toml
-BLOCK_VALUES       := build/signoff/syncgen/spec/values.csv
+                      block/rtl/oc_syncgen.v signoff/syncgen.toml signoff/syncgen.limits.toml
+BLOCK_RUN          := build/signoff/syncgen/spec/values.csv \
+                      build/signoff/syncgen/spec/syncgen/typ_1p20V_25C/syncgen.dat
 
 # `make block-page BLOCK_PAGE_FLAGS=--allow-missing` marks a figure that the last sign-off
 # run lacks as not available instead of failing.
@@ -178,14 +178,10 @@ block-page: $(BUILT_BLOCK_PAGE)
 # Like datasheets, this copies the built page over the committed one.
 block-datasheet: $(BLOCK_PAGE_FILES:%=docs/block/%)
 
-build/extracted/oc_syncgen.spice: $(BLOCK_BUILT)
-	signoff extract signoff/syncgen.toml --out build/signoff/extract-oc_syncgen oc_syncgen
-
-# The run's values.csv and its area bench's stat reports have no rule here, because signoff
+# The sign-off run's figures, waveform and stat reports have no rule here, because signoff
 # empties build/signoff at the start of every run. octick.block page says so when they are
 # missing.
-$(BUILT_BLOCK_PAGE) &: $(BLOCK_BUILT) build/extracted/oc_syncgen.spice $(BLOCK_PAGE_SOURCES) \
-                       $(wildcard $(BLOCK_VALUES)) | $(PYDEPS)
+$(BUILT_BLOCK_PAGE) &: $(BLOCK_BUILT) $(BLOCK_PAGE_SOURCES) $(wildcard $(BLOCK_RUN)) | $(PYDEPS)
 	$(PYTHON) -m octick.block page $(BLOCK_PAGE_FLAGS)
 
 $(BLOCK_PAGE_FILES:%=docs/block/%): docs/block/%: build/docs/block/%

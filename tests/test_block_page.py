@@ -11,13 +11,10 @@ from octick.block.__main__ import main as block_main
 from octick.sheets import SheetsError
 from octick.sheets.values import Values
 
-ngspice = pytest.mark.ngspice
-
 # The case run's figures are invented. Only the area rows and stat reports are a real run's.
 CASE = CASES / "block" / "page"
 VALUES = CASE / "case_values.csv"
 AREA = CASE / "area"
-STAND_IN = CASE / "case_syncgen.spice"
 CONFIG = ROOT / "signoff" / "syncgen.toml"
 RTL = ROOT / "block" / "rtl" / "oc_syncgen.v"
 PINS = list(page.PORTS) + list(page.SUPPLIES)
@@ -35,13 +32,32 @@ def corners():
     return page.block_corners(CONFIG, ROOT)
 
 
+BENCH_COLUMNS = ("v(vdd)", "v(clk)", "v(rst_n)", "v(xdut.c0)", "v(xdut.c1)", "v(s0)", "v(s1)",
+                 "v(s2)", "v(s3)", "v(s0n)", "v(s1n)", "v(s2n)", "v(s3n)", "i(vdd)")
+
+
+def bench_data(path, release=6.2, rises=1, vdd=1.2):
+    """A data file in the bench syncgen's form: clk at 400 MHz, rst_n rising at release (ns)
+    and again 10 ns later where rises is 2, the other traces flat."""
+    lines = ["time " + " ".join(BENCH_COLUMNS)]
+    for k in range(0, 4001):
+        t = k * 0.01
+        clk = vdd if (t - 1.0) % 2.5 < 1.25 and t >= 1.0 else 0.0
+        up = (t >= release) and not (rises == 2 and release + 5 <= t < release + 10)
+        reset = vdd if up and rises else 0.0
+        row = [vdd, clk, reset] + [0.0] * 10 + [-1e-4]
+        lines.append(" ".join(f"{x:.6e}" for x in [t * 1e-9] + row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def inputs(tmp_path, text=None, allow_missing=False, area=AREA, rtl=RTL):
     path = tmp_path / "values.csv"
     path.write_text(case_text() if text is None else text)
     return page.Inputs(rtl=rtl, values=Values(path), rows=page.locked_rows(CONFIG, ROOT),
                        corners=corners(), config=CONFIG, area=area,
-                       gds=tmp_path / "6_final.gds", netlist=tmp_path / "oc_syncgen.spice",
-                       run=tmp_path / "sheets" / "oc_syncgen", allow_missing=allow_missing)
+                       gds=tmp_path / "6_final.gds", waves=bench_data(tmp_path / "syncgen.dat"),
+                       allow_missing=allow_missing)
 
 
 def section(text, heading):
@@ -290,78 +306,50 @@ def test_rtl_with_a_port_the_page_lacks_fails(tmp_path):
         page.rtl_ports(rtl)
 
 
-# WAVEFORM DECK
+# WAVEFORM OF THE BENCH RUN
 
-def typical():
-    return page.typical_of(corners())
-
-
-def test_deck(tmp_path):
-    shutil.copy(STAND_IN, tmp_path / "oc_syncgen.spice")
-    deck = page.deck(typical(), tmp_path / "oc_syncgen.spice", tmp_path / "run")
-    lines = deck.splitlines()
-    assert lines[0] == "oc_syncgen waveform for its page at typ_1p20V_25C"
-    assert ".lib cornerMOSlv.lib mos_tt" in lines and ".lib cornerRES.lib res_typ" in lines
-    assert ".include sg13g2_stdcell.spice" in lines and ".include ../oc_syncgen.spice" in lines
-    assert "set num_threads=1" in lines and "tran 0.01n 40n 0 0.01n" in lines
-    assert "XCLK clk clk_n vdd vss sg13g2_inv_1" in lines
-    assert "XDUT clk rst_n s0 s0n s1 s1n s2 s2n s3 s3n vdd vss oc_syncgen" in lines
-    loads = sorted(l.split()[2] for l in lines if l.startswith("XLOAD_"))
-    assert loads == sorted(p for p in page.PORTS if p.startswith("s"))
-    assert all(l.endswith(" sg13g2_inv_4") for l in lines if l.startswith("XLOAD_"))
-    assert "VRST rst_n 0 PWL(0 {vdd*0} 5.7945n {vdd*0} 5.9555n {vdd*1})" in lines
-    assert "wrdata oc_syncgen.data v(clk) v(xdut.c1) v(xdut.c0) v(s0) v(s1) v(s2) v(s3)" in lines
-
-
-def test_deck_on_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(BlockError, match=r"oc_syncgen\.spice: missing; `signoff extract "
-                                         r"signoff/syncgen\.toml"):
-        page.deck(typical(), tmp_path / "oc_syncgen.spice", tmp_path / "run")
-    with pytest.raises(BlockError, match="missing"):
-        page.run(typical(), tmp_path / "oc_syncgen.spice", tmp_path / "run")
-    assert not (tmp_path / "run").exists()
-
-
-def test_deck_on_a_netlist_with_other_ports_fails(tmp_path):
-    netlist = tmp_path / "oc_syncgen.spice"
-    netlist.write_text(STAND_IN.read_text().replace(" s3n VDD VSS", " VDD VSS"))
-    with pytest.raises(BlockError, match="has ports clk rst_n .* VDD VSS, not"):
-        page.deck(typical(), netlist, tmp_path / "run")
-    netlist.write_text(".subckt oc_other a\n.ends\n")
-    with pytest.raises(BlockError, match="has no .subckt oc_syncgen"):
-        page.deck(typical(), netlist, tmp_path / "run")
-
-
-@ngspice
-def test_run_on_a_stand_in(tmp_path):
-    shutil.copy(STAND_IN, tmp_path / "oc_syncgen.spice")
-    data = page.run(typical(), tmp_path / "oc_syncgen.spice", tmp_path / "run")
-    assert (tmp_path / "run" / ".spiceinit").is_file()
-    time, traces = page.wave.read(data, page.TRACES)
-    clk, c1, c0 = traces[:3]
-    assert time[-1] == pytest.approx(page.STOP)
-    high = min(range(len(time)), key=lambda n: abs(time[n] - (page.wave.FIRST_EDGE + 0.6)))
-    low = min(range(len(time)), key=lambda n: abs(time[n] - (page.wave.FIRST_EDGE + 1.9)))
-    assert clk[high] == pytest.approx(1.2, abs=0.05) and clk[low] == pytest.approx(0, abs=0.05)
-    assert c0[high] == pytest.approx(1.2, abs=0.05) and max(c1) < 0.05
+def test_waveform_from_the_bench_run(tmp_path):
+    data = bench_data(tmp_path / "syncgen.dat", release=6.2)
+    time, traces, release = page.bench_traces(data, 1.2)
+    assert [len(t) for t in traces] == [len(time)] * len(page.TRACES)
+    assert time[-1] == pytest.approx(40.0) and release == pytest.approx(6.2, abs=0.011)
     svg = page.wave_svg(data, "the case run", 1.2)
     assert svg.startswith("<!-- Generated by python3 -m octick.block page from the case run. -->\n")
     assert "rst_n rises" in svg and "c1 (V)" in svg and "s3 (V)" in svg
 
 
-@ngspice
-def test_run_that_fails(tmp_path):
-    netlist = tmp_path / "oc_syncgen.spice"
-    netlist.write_text(STAND_IN.read_text().replace("R0 clk c0 1k", "R0 clk c0 {missing}"))
-    with pytest.raises(BlockError, match=r"oc_syncgen\.log"):
-        page.run(typical(), netlist, tmp_path / "run")
+def test_page_gives_the_release_of_the_run(tmp_path):
+    text = page.text(inputs(tmp_path))
+    assert "rises at 6.20 ns (the dashed line)" in section(text, "Waveform")
+    assert "syncgen.dat" in text.splitlines()[0]
 
 
-def test_garbled_wave_data_fails(tmp_path):
-    path = tmp_path / "oc_syncgen.data"
-    path.write_text(" time v(clk) v(xdut.c0)\n 0 0 0\n 1e-11 0 0\n")
-    with pytest.raises(BlockError, match="columns time v\\(clk\\) v\\(xdut.c0\\) where"):
-        page.wave_svg(path, "x", 1.2)
+def test_missing_bench_data_fails(tmp_path):
+    with pytest.raises(BlockError, match=r"syncgen\.dat: missing; `signoff run signoff/syncgen\.toml"):
+        page.bench_traces(tmp_path / "syncgen.dat", 1.2)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [lines[0].replace("v(xdut.c1)", "v(c1)")] + lines[1:], "the columns are not"),
+    (lambda lines: [lines[0].replace("v(rst_n)", "v(reset)")] + lines[1:], "the columns are not"),
+    (lambda lines: lines[:9] + [lines[9].rsplit(" ", 1)[0]] + lines[10:], "10: not 15 numbers"),
+    (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "10: not 15 numbers"),
+    (lambda lines: lines[:9] + [lines[10], lines[9]] + lines[11:], "time does not increase"),
+    (lambda lines: lines[:2], "fewer than two time points"),
+    (lambda lines: [], "the columns are not"),
+], ids=["no_c1", "no_rst_n", "short_line", "garbled", "time_back", "one_point", "empty"])
+def test_garbled_bench_data_fails(tmp_path, edit, message):
+    path = bench_data(tmp_path / "syncgen.dat")
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(BlockError, match=message):
+        page.bench_traces(path, 1.2)
+
+
+@pytest.mark.parametrize("rises, found", [(0, 0), (2, 2)])
+def test_rst_n_must_rise_once(tmp_path, rises, found):
+    path = bench_data(tmp_path / "syncgen.dat", rises=rises)
+    with pytest.raises(BlockError, match=f"rst_n rises {found} times"):
+        page.bench_traces(path, 1.2)
 
 
 # LAYOUT PICTURE

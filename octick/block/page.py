@@ -1,16 +1,14 @@
 import argparse
-import os
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import klayout.db as kdb
 
 from octick.characterise import CharError
-from octick.characterise.cells import corners as limit_corners, subckt_ports
+from octick.characterise.cells import corners as limit_corners
 from octick.sheets import SheetsError, layout as cell_layout, wave
 from octick.sheets.page import NOT_AVAILABLE, number, shown
 from octick.sheets.values import Values, row_of_figure, spec_rows
@@ -25,10 +23,7 @@ GENERATOR = "python3 -m octick.block page"
 CONFIG = Path("signoff/syncgen.toml")
 VALUES = Path("build/signoff/syncgen/spec/values.csv")
 AREA_RUNS = Path("build/signoff/syncgen/spec/area")
-NETLIST = Path("build/extracted/oc_syncgen.spice")
 GDS = Path("build/block/6_final.gds")
-EXTRACT = ("signoff extract signoff/syncgen.toml --out build/signoff/extract-oc_syncgen "
-           "oc_syncgen")
 
 # The bench area prints the ratio to five decimals.
 RATIO_TOLERANCE = 0.5e-5
@@ -310,61 +305,55 @@ def area_lines(areas, folder, row, ratio):
 
 # WAVEFORM
 
-TEMPLATE = "syncgen_wave.sp.j2"
+# The plot is the bench syncgen's own run at the typical corner, so that it shows the
+# waveforms that were signed off and no second simulation is made for the page.
+BENCH_RUNS = Path("build/signoff/syncgen/spec/syncgen")
+BENCH_DATA = "syncgen.dat"
 TRACES = (("v(clk)", "clk"), ("v(xdut.c1)", "c1"), ("v(xdut.c0)", "c0"),
           ("v(s0)", "s0"), ("v(s1)", "s1"), ("v(s2)", "s2"), ("v(s3)", "s3"))
-STOP = 40.0           # ns, four synchronisation periods
-TMAX = 0.01           # ns
-RELEASE_EDGE = 3      # rst_n rises in the low phase before this rising edge of clk
-RELEASE = wave.FIRST_EDGE + (RELEASE_EDGE - 1) * wave.PERIOD - wave.PERIOD / 4
-CLOCK_CELL = "sg13g2_inv_1"
-LOAD_CELL = "sg13g2_inv_4"
-KIT_CELLS = "sg13g2_stdcell.spice"   # on the sourcepath that the kit's .spiceinit sets
+RESET = "v(rst_n)"
 
 
-def deck(corner, netlist, folder):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BlockError(f"{netlist}: missing; `{EXTRACT}` writes it")
-    try:
-        ports = subckt_ports(netlist, TOP)
-    except CharError as e:
-        raise BlockError(str(e)) from None
-    wanted = list(PORTS) + list(SUPPLIES)
-    if sorted(p.lower() for p in ports) != sorted(p.lower() for p in wanted):
-        raise BlockError(f"{netlist}: .subckt {TOP} has ports {' '.join(ports)}, not "
-                         f"{' '.join(wanted)}")
-    clock = (f"PULSE({{vdd}} 0 {wave.ns(wave.FIRST_EDGE - wave.RAMP / 2)} {wave.ns(wave.RAMP)} "
-             f"{wave.ns(wave.RAMP)} {wave.ns(wave.PERIOD / 2 - wave.RAMP)} "
-             f"{wave.ns(wave.PERIOD)})")
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(wave.TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(TEMPLATE).render(
-        corner=corner, kit_cells=KIT_CELLS, netlist=os.path.relpath(netlist, folder),
-        clock=clock, clock_cell=CLOCK_CELL, reset=wave.pwl((0, 1), (RELEASE,)),
-        ports=" ".join(p.lower() for p in ports), top=TOP,
-        outputs=[p for p in PORTS if p.startswith("s")], load_cell=LOAD_CELL,
-        step=wave.ns(wave.STEP), stop=wave.ns(STOP), tmax=wave.ns(TMAX),
-        signals=[v for v, _ in TRACES], data=f"{TOP}.data")
-
-
-def run(corner, netlist, folder):
-    """The block's deck run in folder; returns the data file."""
-    try:
-        return wave.simulate(deck(corner, netlist, Path(folder)), TOP, folder)
-    except SheetsError as e:
-        raise BlockError(str(e)) from None
+def bench_traces(path, vdd):
+    """Time (ns), the traces of TRACES and the time rst_n rises, from the data file that the
+    bench syncgen's deck writes with one time column and the vectors' names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: missing; `signoff run {CONFIG}` writes it")
+    lines = path.read_text(errors="replace").splitlines()
+    header = lines[0].split() if lines else []
+    wanted = [v for v, _ in TRACES] + [RESET]
+    if not header or header[0] != "time" or any(v not in header for v in wanted):
+        raise BlockError(f"{path}:1: the columns are not time and {' '.join(wanted)}")
+    index = [header.index(v) for v in wanted]
+    columns = [[] for _ in index]
+    time = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(v == v and abs(v) != float("inf") for v in values):
+            raise BlockError(f"{path}:{number}: not {len(header)} numbers")
+        time.append(values[0] * 1e9)
+        for column, k in zip(columns, index):
+            column.append(values[k])
+    if len(time) < 2 or any(b <= a for a, b in zip(time, time[1:])):
+        raise BlockError(f"{path}: fewer than two time points, or time does not increase")
+    reset = columns[-1]
+    rises = [time[k] for k in range(1, len(time)) if reset[k - 1] < vdd / 2 <= reset[k]]
+    if len(rises) != 1:
+        raise BlockError(f"{path}: rst_n rises {len(rises)} times, not once")
+    return time, columns[:-1], rises[0]
 
 
 def wave_svg(path, source, vdd):
-    """The traces of a run's data file as SVG text, whose first line names the run."""
-    try:
-        time, traces = wave.read(path, TRACES)
-    except SheetsError as e:
-        raise BlockError(str(e)) from None
+    """The traces of the bench's data file as SVG text, whose first line names the run."""
+    time, traces, release = bench_traces(path, vdd)
     return wave.plot(time, traces, [label for _, label in TRACES], vdd,
                      f"Generated by {GENERATOR} from {source}.", row_height=0.8, ticks=(0, 1),
-                     mark=(RELEASE, "rst_n rises"))
+                     mark=(release, "rst_n rises"))
 
 
 # LAYOUT PICTURE
@@ -555,8 +544,7 @@ class Inputs:
     config: Path
     area: Path
     gds: Path
-    netlist: Path
-    run: Path
+    waves: Path
     allow_missing: bool = False
 
 
@@ -578,7 +566,7 @@ def text(inputs):
 
     sources = [shown(inputs.rtl), shown(inputs.values.path), config,
                f"the stat reports in {shown(inputs.area)}", shown(inputs.gds),
-               f"an ngspice run on {shown(inputs.netlist)}"]
+               shown(inputs.waves)]
     out = [f"<!-- Generated by {GENERATOR} from {', '.join(sources[:-1])} and {sources[-1]}. -->",
            f"# {TOP}", "",
            "Power-clock synchronisation generator.", "",
@@ -607,17 +595,15 @@ def text(inputs):
             "on s_i.",
             "- Inverted copies. Synthesis adds four kit inverters for s0n to s3n."]
 
-    run_deck = f"{shown(inputs.run)}/{TOP}.sp"
+    _, _, release = bench_traces(inputs.waves, typical.vdd)
     out += ["", "## Waveform", "",
             f"![{TOP} at {typical.name}]({TOP}_wave.svg)", "",
-            f"ngspice run `{run_deck}` on {shown(inputs.netlist)} at {typical.name}, with one "
-            f"thread and a largest step of {TMAX * 1000:g} ps. `{GENERATOR}` rendered the deck "
-            f"from `benches/sheets/{TEMPLATE}`, ran it and made the plot. clk comes from a "
-            f"{CLOCK_CELL} driven at 400 MHz with ramps of {wave.RAMP:.3f} ns from rail to "
-            f"rail. rst_n is low from the start and rises at {RELEASE:g} ns (the dashed line), "
-            f"in the low phase before rising edge {RELEASE_EDGE} of clk. Each of s0 to s3 and "
-            f"s0n to s3n drives a {LOAD_CELL}. c1 and c0 are probed inside the block by their "
-            f"net names, and the counter starts from the state that the operating point gives."]
+            f"The bench syncgen at {typical.name} in the last `signoff run {config}`, on the "
+            f"extracted layout ({shown(inputs.waves)}). clk comes through two kit inverters at "
+            f"400 MHz, and rst_n is low from the start and rises at {release:.2f} ns (the dashed "
+            f"line). Each of s0 to s3 and s0n to s3n drives a sg13g2_inv_4. c1 and c0 are probed "
+            f"inside the block by their net names, and the counter starts from the state that "
+            f"the operating point gives."]
 
     out += ["", "## Sign-off figures", "",
             f"From the benches of the last `signoff run {config}` on the extracted layout "
@@ -639,8 +625,7 @@ def parse(argv):
     p = argparse.ArgumentParser(prog=GENERATOR,
                                 description=f"The page of the block {TOP} with its waveform and "
                                             f"layout figures.")
-    p.add_argument("--out", default="build",
-                   help=f"writes OUT/docs/block and runs ngspice in OUT/sheets/{TOP}")
+    p.add_argument("--out", default="build", help="writes OUT/docs/block")
     p.add_argument("--allow-missing", action="store_true",
                    help="mark a figure that the sign-off run lacks as not available instead "
                         "of failing")
@@ -651,7 +636,8 @@ def parse(argv):
                                   f"{AREA_RUNS}/{TYPICAL})")
     p.add_argument("--rtl", default=str(RTL))
     p.add_argument("--gds", default=str(GDS), help="the routed block")
-    p.add_argument("--netlist", default=str(NETLIST), help="the block's extracted netlist")
+    p.add_argument("--waves", help="the bench syncgen's data file at the typical corner "
+                                   f"(default {BENCH_RUNS}/{TYPICAL}/{BENCH_DATA})")
     return p.parse_args(argv)
 
 
@@ -666,17 +652,13 @@ def main(argv):
             rtl=Path(args.rtl), values=Values(args.values), rows=locked_rows(args.config),
             corners=corners, config=Path(args.config),
             area=Path(args.area) if args.area else AREA_RUNS / TYPICAL, gds=Path(args.gds),
-            netlist=Path(args.netlist), run=out / "sheets" / TOP,
+            waves=Path(args.waves) if args.waves else BENCH_RUNS / typical.name / BENCH_DATA,
             allow_missing=args.allow_missing)
 
-        # PAGE AND LAYOUT, BEFORE THE RUN
         page = text(inputs)
         drawing = layout_svg(inputs.gds, list(PORTS) + list(SUPPLIES), shown(inputs.gds))
-
-        # WAVEFORM
-        data = run(typical, inputs.netlist, inputs.run)
-        source = f"the ngspice run {shown(inputs.run / f'{TOP}.sp')} on {shown(inputs.netlist)}"
-        plot = wave_svg(data, source, typical.vdd)
+        plot = wave_svg(inputs.waves, f"the bench syncgen's run {shown(inputs.waves)}",
+                        typical.vdd)
     except (BlockError, SheetsError, CharError) as e:
         print(f"{GENERATOR}: {e}", file=sys.stderr)
         return 1

@@ -156,8 +156,8 @@ flow's synthesis alone; its release twin re-runs place and route and must fail t
 sequence row. Both were caught in the run above.
 
 The block's page, `docs/block/oc_syncgen.md`, is written by `python3 -m octick.block page`
-after the sign-off run, with the figures of each corner, the two syntheses, a waveform from
-its own ngspice run and a drawing of the routed layout.
+after the sign-off run, with the figures of each corner, the two syntheses, the waveform of
+the bench's typical run and a drawing of the routed layout.
 
 ## Build and test
 
