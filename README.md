@@ -212,6 +212,15 @@ the commit it ran on.
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 10 min 12 s | 16 min 14 s | 731ae94 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 36 min 51 s | 61 min 37 s | faa5a70 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 42 min 32 s | 70 min 47 s | 515d9ab |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 49 min 22 s | 87 min 41 s | 399f54c |
+
+The run at 399f54c added the block's bench on its extracted layout at three corners and at
+ss and -40 C, the Icarus Table 4.2 test, the decoder fault and the block page. signoff
+reported 321 s for arcs, 560 s for the logic and spec groups and 88 s for the faults of the
+central cells, and 407 s for the block's spec group. pytest took 369 s for 683 tests in two
+processes. No other work ran on the machine. After it, the block page takes its waveform
+from the bench's typical run instead of simulating the block again, which saved about 2
+minutes in a run by hand.
 
 The run at 515d9ab added oc_pshrink_1's characterisation, the block's place and route and
 `signoff run signoff/syncgen.toml` with its area bench only. signoff reported 315 s for arcs,
