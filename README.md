@@ -219,8 +219,8 @@ ss and -40 C, the Icarus Table 4.2 test, the decoder fault and the block page. s
 reported 321 s for arcs, 560 s for the logic and spec groups and 88 s for the faults of the
 central cells, and 407 s for the block's spec group. pytest took 369 s for 683 tests in two
 processes. No other work ran on the machine. After it, the block page takes its waveform
-from the bench's typical run instead of simulating the block again, which saved about 2
-minutes in a run by hand.
+from the bench's typical run instead of simulating the block again: `make block-page` took 1
+min 57 s with its own run and 5 s without it, each by hand on two cores.
 
 The run at 515d9ab added oc_pshrink_1's characterisation, the block's place and route and
 `signoff run signoff/syncgen.toml` with its area bench only. signoff reported 315 s for arcs,
