@@ -82,6 +82,21 @@ class Case:
         return "\n".join(lines) + "\n"
 
 
+def edit_column(text, vector, change):
+    """The data with one column rewritten: change(t in ns, value) gives the new value, or
+    None to keep it."""
+    lines = text.splitlines()
+    column = 1 + post.COLUMNS.index(vector)
+    out = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        new = change(float(values[0]) * 1e9, float(values[column]))
+        if new is not None:
+            values[column] = f"{new:.6e}"
+        out.append(" ".join(values))
+    return "\n".join(out) + "\n"
+
+
 def judged(text):
     waves = post.read_waves(text)
     return post.judge(waves, post.supply(waves))
@@ -143,18 +158,13 @@ def test_largest_skew_of_any_copy(late):
     # every copy trails its signal by 0.05 ns, and one copy of one pulse by 0.2 ns
     case = Case()
     rise = case.edges[late] + case.lead
-    text = case.text().splitlines()
     (i,) = [i for i in range(4) if any(abs(r - rise) < 1e-9 for r, _ in case.pulses[i])]
-    column = 1 + post.COLUMNS.index(f"v(s{i}n)")
-    lines = [text[0]]
-    for line in text[1:]:
-        values = line.split()
-        t = float(values[0]) * 1e9
+
+    def late_copy(t, value):
         if rise - 1 < t < rise + 2:
-            high = level(t, [rise - EDGE / 2 + 0.2], [rise + 1.2 - EDGE / 2 + 0.2])
-            values[column] = f"{(1 - high) * VDD:.6e}"
-        lines.append(" ".join(values))
-    found = figures(judged("\n".join(lines) + "\n"))
+            return (1 - level(t, [rise - EDGE / 2 + 0.2], [rise + 1.2 - EDGE / 2 + 0.2])) * VDD
+        return None
+    found = figures(judged(edit_column(case.text(), f"v(s{i}n)", late_copy)))
     assert found["complement_skew_ns"] == pytest.approx(0.2, abs=0.002)
 
 
@@ -201,17 +211,12 @@ def test_pulse_while_reset_is_low_is_counted():
 # JUST PAST EACH LIMIT OF THE BENCH'S OWN
 @pytest.mark.parametrize("height, counted", [(0.09, False), (0.11, True)])
 def test_runt_at_ten_percent(height, counted):
-    text = Case().text().splitlines()
     # a runt on s3 in cycle 10, where s2 pulses: its height as a share of VDD
-    column = 1 + post.COLUMNS.index("v(s3)")
-    lines = [text[0]]
-    for line in text[1:]:
-        values = line.split()
-        t = float(values[0]) * 1e9
+    def runt(t, value):
         if 26.0 <= t <= 26.4:
-            values[column] = f"{height * VDD * ramp(t, 26.0, True) * ramp(t, 26.3, False):.6e}"
-        lines.append(" ".join(values))
-    errors = judged("\n".join(lines) + "\n").errors
+            return height * VDD * ramp(t, 26.0, True) * ramp(t, 26.3, False)
+        return None
+    errors = judged(edit_column(Case().text(), "v(s3)", runt)).errors
     assert any("s3" in e for e in errors) == counted, errors
 
 
@@ -220,16 +225,10 @@ def test_counter_bit_off_its_rail(share, counted):
     # c0 sags to a share of VDD below its high rail where cycle 9 (state 01) is sampled
     case = Case()
     at = case.edges[10] - post.STATE_AT_NS
-    text = case.text().splitlines()
-    column = 1 + post.COLUMNS.index("v(xdut.c0)")
-    lines = [text[0]]
-    for line in text[1:]:
-        values = line.split()
-        t = float(values[0]) * 1e9
-        if abs(t - at) < 0.1 and float(values[column]) > VDD / 2:
-            values[column] = f"{(1 - share) * VDD:.6e}"
-        lines.append(" ".join(values))
-    errors = judged("\n".join(lines) + "\n").errors
+
+    def sag(t, value):
+        return (1 - share) * VDD if abs(t - at) < 0.1 and value > VDD / 2 else None
+    errors = judged(edit_column(case.text(), "v(xdut.c0)", sag)).errors
     assert any("off its rails" in e for e in errors) == counted, errors
 
 
@@ -258,13 +257,9 @@ def test_garbled_data_fails(clean, edit, message):
 
 
 def test_no_release_fails():
-    text = Case().text()
-    lines = text.splitlines()
-    column = 1 + post.COLUMNS.index("v(rst_n)")
-    out = [lines[0]] + [" ".join(v if k != column else "0.000000e+00" for k, v in enumerate(l.split()))
-                        for l in lines[1:]]
+    text = edit_column(Case().text(), "v(rst_n)", lambda t, value: 0.0)
     with pytest.raises(post.BenchError, match="rst_n rises 0 times"):
-        judged("\n".join(out) + "\n")
+        judged(text)
 
 
 def test_missing_data_file_fails(tmp_path, monkeypatch, capsys):

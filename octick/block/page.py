@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from octick.characterise import CharError
 from octick.characterise.cells import corners as limit_corners
 from octick.sheets import SheetsError, layout as cell_layout, wave
 from octick.sheets.page import NOT_AVAILABLE, number, shown
-from octick.sheets.values import Values, row_of_figure, spec_rows
+from octick.sheets.values import Values, config_files, row_of_figure, spec_rows
 from octick.views import TYPICAL
 
 from . import BlockError
@@ -94,30 +93,10 @@ def port_lines(rtl):
     return lines
 
 
-def config_files(config, root="."):
-    """The configuration and every file it includes, in the order read."""
-    files, pending = [], [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        if path in files:
-            continue
-        if not path.is_file():
-            raise BlockError(f"{path}: missing")
-        try:
-            data = tomllib.loads(path.read_text())
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-            raise BlockError(f"{path}: not TOML ({e})") from None
-        files.append(path)
-        include = data.get("include", [])
-        pending += [Path(root) / name for name in ([include] if isinstance(include, str)
-                                                   else include)]
-    return files
-
-
 def block_corners(config, root="."):
     found = []
-    for path in config_files(config, root):
-        if tomllib.loads(path.read_text()).get("corner"):
+    for path, data in config_files(config, root).items():
+        if data.get("corner"):
             found += limit_corners(path)
     if not found:
         raise BlockError(f"{config}: no [[corner]] in it or its includes")

@@ -113,25 +113,31 @@ class Values:
 
 # SIGN-OFF CONFIGURATION
 
-def spec_rows(config, root="."):
-    """Every [[spec]] table of a signoff configuration and the files it includes."""
-    rows = []
-    pending = [Path(config)]
-    read = set()
+def config_files(config, root="."):
+    """A signoff configuration and every file it includes, in the order read, each with its
+    TOML tables."""
+    found, pending = {}, [Path(config)]
     while pending:
         path = pending.pop(0)
-        if path in read:
+        if path in found:
             continue
-        read.add(path)
         if not path.is_file():
             raise SheetsError(f"{path}: missing, so the spec rows cannot be looked up")
         try:
             data = tomllib.loads(path.read_text())
         except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
             raise SheetsError(f"{path}: not TOML ({e})") from None
+        found[path] = data
         include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            pending.append(Path(root) / name)
+        pending += [Path(root) / name for name in ([include] if isinstance(include, str)
+                                                   else include)]
+    return found
+
+
+def spec_rows(config, root="."):
+    """Every [[spec]] table of a signoff configuration and the files it includes."""
+    rows = []
+    for path, data in config_files(config, root).items():
         for entry in data.get("spec", []):
             if not isinstance(entry.get("name"), str) or not isinstance(entry.get("figure"), str):
                 raise SheetsError(f"{path}: a [[spec]] lacks its name or figure")
