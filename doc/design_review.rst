@@ -180,8 +180,10 @@ prints it.
      - The budget is the wall time of ``taskset -c 0,1 .ci/run``, under 50 minutes, and the
        characterisation must get 2.5 times faster before the use-case-4 cells join.
      - ``taskset -c 0,1 .ci/run`` on a fresh clone, recorded in the README with its commit.
-     - Built for the central cells and the routed block, whose CI took 42 min 32 s at
-       515d9ab (README, section "CI time"). The faster characterisation is not built yet.
+     - Built for the central cells and the block. With the block's bench, the Icarus test,
+       the decoder fault and the block page, CI took 49 min 22 s at 399f54c (README,
+       section "CI time"), 38 s inside the budget. The faster characterisation is not
+       built yet, so the use-case-4 cells cannot join.
    * - BR3, the library's routed check
      - ``routed`` needs a block that uses every row cell of its configuration, and
        oc_syncgen holds none of the library cells.
