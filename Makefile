@@ -163,6 +163,7 @@ docs/block/flow.md: build/docs/block/flow.md
 BLOCK_PAGE_FILES   := oc_syncgen.md oc_syncgen_layout.svg oc_syncgen_wave.svg
 BUILT_BLOCK_PAGE   := $(BLOCK_PAGE_FILES:%=build/docs/block/%)
 BLOCK_PAGE_SOURCES := octick/block/page.py octick/block/stat.py $(wildcard octick/sheets/*.py) \
+                      benches/syncgen.py \
                       block/rtl/oc_syncgen.v signoff/syncgen.toml signoff/syncgen.limits.toml
 BLOCK_RUN          := build/signoff/syncgen/spec/values.csv \
                       build/signoff/syncgen/spec/syncgen/typ_1p20V_25C/syncgen.dat

@@ -330,13 +330,15 @@ def test_missing_bench_data_fails(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: [lines[0].replace("v(xdut.c1)", "v(c1)")] + lines[1:], "the columns are not"),
-    (lambda lines: [lines[0].replace("v(rst_n)", "v(reset)")] + lines[1:], "the columns are not"),
-    (lambda lines: lines[:9] + [lines[9].rsplit(" ", 1)[0]] + lines[10:], "10: not 15 numbers"),
-    (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "10: not 15 numbers"),
-    (lambda lines: lines[:9] + [lines[10], lines[9]] + lines[11:], "time does not increase"),
+    (lambda lines: [lines[0].replace("v(xdut.c1)", "v(c1)")] + lines[1:], "has the columns"),
+    (lambda lines: [lines[0].replace("v(rst_n)", "v(reset)")] + lines[1:], "has the columns"),
+    (lambda lines: lines[:9] + [lines[9].rsplit(" ", 1)[0]] + lines[10:],
+     "line 10 has 14 values, not 15"),
+    (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:],
+     "line 10 is not all numbers"),
+    (lambda lines: lines[:9] + [lines[10], lines[9]] + lines[11:], "line 11: .* time runs back"),
     (lambda lines: lines[:2], "fewer than two time points"),
-    (lambda lines: [], "the columns are not"),
+    (lambda lines: [], "is empty"),
 ], ids=["no_c1", "no_rst_n", "short_line", "garbled", "time_back", "one_point", "empty"])
 def test_garbled_bench_data_fails(tmp_path, edit, message):
     path = bench_data(tmp_path / "syncgen.dat")
@@ -417,10 +419,10 @@ def test_layout_over_its_size_fails(tmp_path, monkeypatch):
 # COMMITTED PAGE
 
 def test_no_machine_path_in_a_committed_name():
-    for path in (ROOT / "octick" / "block" / "page.py",
-                 ROOT / "benches" / "sheets" / "syncgen_wave.sp.j2", *CASE.rglob("*")):
-        if path.is_file():
-            assert not re.search(r"/(work|opt|tmp)/", path.read_text()), path
+    for path in (ROOT / "octick" / "block" / "page.py", *CASE.rglob("*")):
+        if path.is_dir():
+            continue
+        assert not re.search(r"/(work|opt|tmp)/", path.read_text()), path
 
 
 def test_committed_page_is_the_built_one():

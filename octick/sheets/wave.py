@@ -123,10 +123,11 @@ def deck(cell, corner, netlist, folder):
         signals=[v for v, _ in wave.signals], data=f"{cell}.data")
 
 
-def simulate(text, name, folder):
-    """Writes the deck name.sp in folder, runs ngspice in batch with one thread and returns
-    the data file name.data that the deck writes."""
-    folder = Path(folder)
+def run(cell, corner, netlist, folder):
+    """Writes the deck, runs ngspice in batch with one thread and returns the data file."""
+    netlist, folder = Path(netlist), Path(folder)
+    if not netlist.is_file():
+        raise SheetsError(f"{netlist}: missing; `signoff extract` writes it")
     if shutil.which("ngspice") is None:
         raise SheetsError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
@@ -134,11 +135,11 @@ def simulate(text, name, folder):
         shutil.copy(kit_spiceinit(), folder / ".spiceinit")
     except CharError as e:
         raise SheetsError(str(e)) from None
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    out = folder / f"{name}.data"
+    path = folder / f"{cell}.sp"
+    path.write_text(deck(cell, corner, netlist, folder))
+    out = folder / f"{cell}.data"
     out.unlink(missing_ok=True)
-    log = folder / f"{name}.log"
+    log = folder / f"{cell}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=stream,
@@ -151,14 +152,6 @@ def simulate(text, name, folder):
     if not out.is_file():
         raise SheetsError(f"{log}: ngspice wrote no {out.name}")
     return out
-
-
-def run(cell, corner, netlist, folder):
-    """The cell's deck run in folder; returns the data file."""
-    netlist, folder = Path(netlist), Path(folder)
-    if not netlist.is_file():
-        raise SheetsError(f"{netlist}: missing; `signoff extract` writes it")
-    return simulate(deck(cell, corner, netlist, folder), cell, folder)
 
 
 # DATA

@@ -36,7 +36,7 @@ The block is block/rtl/oc_syncgen.v, synthesised onto our cells and the kit's.
 
 ![oc_syncgen at typ_1p20V_25C](oc_syncgen_wave.svg)
 
-The bench syncgen at typ_1p20V_25C in the last `signoff run signoff/syncgen.toml`, on the extracted layout (build/signoff/syncgen/spec/syncgen/typ_1p20V_25C/syncgen.dat). clk comes through two kit inverters at 400 MHz, and rst_n is low from the start and rises at 6.25 ns (the dashed line). Each of s0 to s3 and s0n to s3n drives a sg13g2_inv_4. c1 and c0 are probed inside the block by their net names, and the counter starts from the state that the operating point gives.
+The bench syncgen at typ_1p20V_25C in the last `signoff run signoff/syncgen.toml`, on the extracted layout (build/signoff/syncgen/spec/syncgen/typ_1p20V_25C/syncgen.dat). clk comes through two kit inverters at 400 MHz, and rst_n is low from the start and rises at 6.24 ns (the dashed line). Each of s0 to s3 and s0n to s3n drives a sg13g2_inv_4. c1 and c0 are probed inside the block by their net names, and the counter starts from the state that the operating point gives.
 
 ## Sign-off figures
 
