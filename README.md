@@ -142,7 +142,7 @@ reference cycle against Table 4.2 and counts every excursion of an s_i above 10 
 | energy per 10 ns period (fJ) | 375 (stretch) | 1760 | 1331 | 2422 |
 
 At ss and -40 C the longest pulse is 1.363 ns. The energy misses the stretch row, which
-compares the whole block with the monograph's state machine alone; the four shrinkers take
+compares the whole block with the monograph's state machine alone. The four shrinkers take
 about 790 fJ of the 1760 fJ at tt. `tests/test_block_figures.py` holds the block's T_pw at tt
 to the cell alone with the block's load and wire (1.160 to 1.162 ns) within 15 ps, and the
 energy to a hand sum of its parts (1337 fJ at tt) within a factor of 1.5.
@@ -152,7 +152,7 @@ synthesised and the routed netlist, with the kit's Verilog and ours, once from e
 counter states, which it deposits at time 0 because the counter has no reset. Each run
 judges 6 cycles with rst_n low or just released and 32 after it against Table 4.2. The fault
 swap_decoder_outputs swaps two decode terms in the RTL and must fail this test after the
-flow's synthesis alone; its release twin re-runs place and route and must fail the bench's
+flow's synthesis alone. Its release twin re-runs place and route and must fail the bench's
 sequence row. Both were caught in the run above.
 
 The block's page, `docs/block/oc_syncgen.md`, is written by `python3 -m octick.block page`
