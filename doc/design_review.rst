@@ -229,8 +229,9 @@ prints it.
        wcs 25 C (1.56 ns), wcs -40 C (1.81 ns), bcs 125 C (0.74 ns) and also bcs 25 C
        (0.94 ns), which the case did not name. rppd stays within 1.115 to 1.404 ns at all
        nine.
-     - Built and passing. The project's spec row pshrink_tpw_temps in
-       ``signoff/central.toml`` holds T_pw at -40, 25 and 125 C at each corner. On the
+     - Built and passing. The locked spec row pshrink_tpw_temperature holds T_pw at -40
+       and 125 C at each corner (it replaced the project's own row pshrink_tpw_temps,
+       which also held 25 C), and pshrink_tpw holds each corner's own temperature. On the
        extracted layout it spans 1.135 to 1.386 ns. The rhigh candidate of the delay
        study misses at wcs and -40 C (1.555 ns) and bcs and 125 C (0.858 ns) on the
        schematic (``docs/studies/pshrink-delay.md``).

@@ -344,7 +344,7 @@ def test_pshrink_page_figures(tmp_path, char_dir):
     text, _ = page.text(page.SHEETS["oc_pshrink_1"], given)
     figures = section(text, "Sign-off figures")
     assert "| pulse width T_pw | pshrink_tpw | ns | 1.181 | 1.321 | 1.135 |" in figures
-    assert "| slow_1p08V_125C | 1.386 | 1.333 | 1.321 |" in figures
+    assert "| slow_1p08V_125C | 1.386 | 1.321 |" in figures
     assert "| typ_1p20V_25C | 3 | 1.177 | 1.201 | 1.227 |" in figures
 
 

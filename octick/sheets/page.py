@@ -93,7 +93,7 @@ SHEETS = {
                Item("lead of Y's rising edge over A's", row="pshrink_lead"),
                Item("missing or extra pulses", row="pshrink_count"),
                Item("energy per cycle at 400 MHz", figure="energy_400.pshrink_fj"),
-               Item("pulse width T_pw at -40, 25 and 125 C", row="pshrink_tpw_temps"),
+               Item("pulse width T_pw at -40 and 125 C", row="pshrink_tpw_temperature"),
                Item("pulse width T_pw over mismatch", row="pshrink_tpw_mismatch"))),
 }
 
