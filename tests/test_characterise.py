@@ -12,7 +12,7 @@ from octick.characterise.__main__ import main
 from octick.characterise.cells import CELLS, SHRINKERS, Cell, Corner, corners, subckt_ports
 from octick.characterise.plan import NS, PS, Block, Run, Search, ramp
 from octick.characterise.results import Results, energy, worst
-from octick.characterise.session import kit_spiceinit, parse, run, write
+from octick.characterise.session import kit_spiceinit, parse, resolution, run, write
 
 from conftest import CASES, ROOT
 
@@ -34,7 +34,9 @@ RESULT delay0 cell_rise 8.29886E-11
 RESULT setup0s d0 1.00788E-10
 RESULT setup0s oklo 0
 RESULT setup0s okhi 1
+RESULT setup0s low 2.69E-11
 RESULT setup0s value 2.87612E-11
+RESULT setup0s probes 9
 RESULT session done 1
 """
 
@@ -45,6 +47,20 @@ def test_parse_reads_every_result():
     assert values[("setup0s", "value")] == pytest.approx(2.87612e-11)
 
 
+@pytest.mark.parametrize("low, resolved", [(2.405e-10, True), (2.395e-10, False)])
+def test_a_bracket_of_four_percent_is_resolved(low, resolved):
+    # 4 % of 240 ps is 9.6 ps: a bracket of 9.5 ps up to 250 ps ends the search, and one of
+    # 10.5 ps does not
+    blocks = _blocks()
+    blocks[0].searches[0].hi = 3e-10
+    text = GOOD.replace("low 2.69E-11", f"low {low}").replace("value 2.87612E-11", "value 2.5E-10")
+    if resolved:
+        assert parse(text, blocks)[("setup0s", "low")] == pytest.approx(low)
+    else:
+        with pytest.raises(CharError, match="not within its resolution"):
+            parse(text, blocks)
+
+
 @pytest.mark.parametrize("text, message", [
     (GOOD.replace("RESULT delay0 cell_rise 8.29886E-11\n", ""), "printed no cell_rise"),
     (GOOD.replace("8.29886E-11", "8.29886E-11x"), "not a number"),
@@ -53,6 +69,12 @@ def test_parse_reads_every_result():
     (GOOD.replace("RESULT session done 1\n", ""), "did not reach its end"),
     (GOOD.replace("oklo 0", "oklo 1"), "works even at the shortest"),
     (GOOD.replace("okhi 1", "okhi 0"), "fails even at the longest"),
+    (GOOD.replace("RESULT setup0s low 2.69E-11\n", ""), "printed no low"),
+    (GOOD.replace("RESULT setup0s probes 9\n", ""), "printed no probes"),
+    # 1.9 ps is the widest bracket at this boundary, and this one is 1.9612 ps
+    (GOOD.replace("low 2.69E-11", "low 2.68E-11"), "not within its resolution"),
+    (GOOD.replace("low 2.69E-11", "low 2.9E-11"), "not within its resolution"),
+    (GOOD.replace("low 2.69E-11", "low -1.1E-10"), "not within its resolution"),
     (" meas tran delay0_cell_rise trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1 failed!\n" + GOOD,
      "failed"),
     ("Error: &setup0s_tc: no such variable.\n" + GOOD, "no such variable"),
@@ -185,6 +207,12 @@ TAU_FLOP = 0.2 * NS
 TAU_CLK = 2.9 * NS
 
 
+def within(found, boundary):
+    """A search ends on the working side of its boundary, no farther than its resolution;
+    the stand-ins' own edges take up to 1 ps more."""
+    return boundary - 1 * PS <= found <= boundary + resolution(boundary, boundary) + 1 * PS
+
+
 def _search(cell, block, tmp_path):
     session, _ = write(cell, TYP, [block], CHAR / "oc_case_delay.spice", tmp_path / block.name)
     values = parse(run(session), [block])
@@ -199,7 +227,7 @@ def test_setup_search_finds_the_pushout_boundary(tmp_path):
     found = _search(DELAY_D, block, tmp_path)
     for search in block.searches:
         boundary = 1.1 * search.hi - 0.1 * TAU_D
-        assert boundary - 1 * PS <= found[search.id] <= boundary + 1 * PS, search.meta
+        assert within(found[search.id], boundary), search.meta
 
 
 @pytest.mark.ngspice
@@ -210,7 +238,73 @@ def test_hold_search_finds_the_sampling_boundary(tmp_path):
     found = _search(FLOP, block, tmp_path)
     boundary = TAU_FLOP + 0.4 * ramp(0.0186)
     for search in block.searches:
-        assert boundary - 1 * PS <= found[search.id] <= boundary + 1 * PS, search.meta
+        assert within(found[search.id], boundary), search.meta
+
+
+def _hold_block(lo=None, hi=None):
+    """The stand-in flip-flop's hold search for D rising, with its bracket's ends moved
+    after the stimulus is planned."""
+    block = plans.setup_hold(FLOP, TYP, "hold", slews=[0.0186], clock_slews=[0.0186])
+    block.searches = [s for s in block.searches if s.meta["new"] == 1]
+    (search,) = block.searches
+    search.lo = search.lo if lo is None else lo
+    search.hi = search.hi if hi is None else hi
+    return block, search
+
+
+HOLD_BOUNDARY = TAU_FLOP + 0.4 * ramp(0.0186)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_search_finds_a_boundary_at_either_end(tmp_path, end):
+    # 1.5 ps inside the bracket, past the stand-in's own 1 ps: from the low end no run fails
+    # until the short end itself, and from the high end every run fails but the long end
+    if end == "lo":
+        block, search = _hold_block(lo=HOLD_BOUNDARY - 1.5 * PS)
+    else:
+        block, search = _hold_block(hi=HOLD_BOUNDARY + 1.5 * PS)
+    session, _ = write(FLOP, TYP, [block], CHAR / "oc_case_delay.spice", tmp_path / block.name)
+    values = parse(run(session), [block])
+    assert within(values[(search.id, "value")], HOLD_BOUNDARY)
+    if end == "hi":
+        assert values[(search.id, "value")] == pytest.approx(search.hi)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("end, message", [("lo", "works even at the shortest"),
+                                          ("hi", "fails even at the longest")])
+def test_search_refuses_a_bracket_that_does_not_hold(tmp_path, end, message):
+    # the boundary 2 ps outside the bracket, past the stand-in's own 1 ps
+    if end == "lo":
+        block, search = _hold_block(lo=HOLD_BOUNDARY + 2 * PS)
+    else:
+        block, search = _hold_block(hi=HOLD_BOUNDARY - 2 * PS)
+    session, _ = write(FLOP, TYP, [block], CHAR / "oc_case_delay.spice", tmp_path / block.name)
+    with pytest.raises(CharError, match=message):
+        parse(run(session), [block])
+
+
+def test_a_search_starts_each_run_at_its_earliest_edge():
+    # setup: D leads the clock edge by shift, so D starts first for a positive shift and
+    # the clock for a negative one; either is moved to where D starts at the long end
+    block = plans.setup_hold(DELAY_D, TYP, "setup", slews=[0.0186], clock_slews=[0.0186])
+    search = block.searches[0]
+    r = ramp(0.0186)
+    clock = [t for t, m in search.starts if m == 0][0]
+    assert search.earliest == pytest.approx(clock - search.hi)
+    assert search.first(search.hi) - search.earliest == 0
+    assert search.first(-1e-10) - search.earliest == pytest.approx(search.hi)
+    assert search.first(5e-11) - search.earliest == pytest.approx(search.hi - 5e-11)
+    assert clock == pytest.approx(0.1 * NS + search.hi + r / 2)
+
+
+def test_the_period_search_ends_each_run_at_its_eighth_period():
+    block = plans.min_period(CELLS["oc_tspc_div2_1"], TYP, 0.0186)
+    (search,) = block.searches
+    t0 = 0.1 * NS + ramp(0.0186)
+    assert search.tstop + search.stop_shift * 4e-10 == pytest.approx(t0 + 8 * 4e-10)
+    assert search.first(search.lo) == search.first(search.hi) == search.earliest
 
 
 @pytest.mark.ngspice
@@ -222,7 +316,7 @@ def test_pulse_width_search_finds_the_ten_percent_boundary(tmp_path):
     r = ramp(0.174)
     (search,) = block.searches
     boundary = search.hi + 0.9 * r + plans.WATCH - 10 * PS - TAU_CLK
-    assert boundary - 1 * PS <= found[search.id] <= boundary + 1 * PS
+    assert within(found[search.id], boundary)
 
 
 # A SECOND SIMULATION

@@ -11,7 +11,11 @@ PF = 1e-12
 SHARP = 0.0186 * NS / 0.6       # ramp of an input that is not being measured
 CONSTRAINT_LOAD = 0.001 * PF
 PUSHOUT = 1.1                   # a stored value counts once clk-to-Q is within 10 % of nominal
-RESOLUTION = 1 * PS             # width of a bisected boundary
+
+# A search stops once its bracket is narrower than 4 % of the boundary or 1.9 ps, which
+# keeps it inside the arcs check's 5 % or 2 ps of the boundary.
+RESOLUTION = 1.9 * PS
+RESOLUTION_SHARE = 0.04
 # A latch left near its balance point by an edge close to a boundary can flip back more
 # than 1 ns later (a hold of oc_tspc_dff_1 at typ moved by 9 ps between 0.5 and 2.5 ns), so
 # Q is watched this long after the last input edge.
@@ -71,7 +75,12 @@ class Run:
 
 @dataclass
 class Search:
-    """Bisects `shift` between lo (fails) and hi (works)."""
+    """Finds the boundary of `shift` between lo (fails) and hi (works).
+
+    Every run of the search is its stimulus moved earlier by `lead`, so that its first
+    input edge starts where it does at the bracket's earliest end. The session computes
+    lead from `starts`, the start of each input edge as (time, multiplier of shift), and
+    ends the run at tstop + stop_shift * shift - lead."""
     id: str
     params: list
     tstop: float
@@ -83,10 +92,20 @@ class Search:
     outputs: list = field(default_factory=list)
     tmax: float = TMAX
     meta: dict = field(default_factory=dict)
+    times: list = field(default_factory=list)     # (variable, time at lead 0) for the criterion
+    starts: list = field(default_factory=list)
+    stop_shift: float = 0.0
 
     @property
     def steps(self):
         return max(1, math.ceil(math.log2((self.hi - self.lo) / RESOLUTION)))
+
+    @property
+    def earliest(self):
+        return min(self.first(self.lo), self.first(self.hi))
+
+    def first(self, shift):
+        return min(t + m * shift for t, m in self.starts)
 
 
 @dataclass
@@ -120,7 +139,7 @@ class Planner:
                 for t, _, mult in wave.edges:
                     if t + mult * shift - wave.ramp / 2 <= 0:
                         raise CharError(f"{self.block.name}: a {wave.pin} edge starts before 0 at shift {shift:.3g} s")
-        params = [("shift", fmt(0.0)), ("cload", fmt(load)), ("qb0", "0" if q0 else "1")]
+        params = [("shift", fmt(0.0)), ("lead", fmt(0.0)), ("cload", fmt(load)), ("qb0", "0" if q0 else "1")]
         for wave in waves.values():
             params += [(f"{wave.node}_r", fmt(wave.ramp)), (f"{wave.node}_v0", str(wave.start))]
             level = wave.start
@@ -142,7 +161,10 @@ class Planner:
         self.block.runs.append(run)
 
     def search(self, waves, tstop, lo, hi, criterion, ok, q0, nominal=(), outputs=(),
-               load=CONSTRAINT_LOAD, tmax=SEARCH_TMAX, **meta):
+               load=CONSTRAINT_LOAD, tmax=SEARCH_TMAX, times=(), stop_shift=0.0, **meta):
+        """times names each absolute time that the criterion reads, as (name, time at lead
+        0, a number or a variable of the nominal run); a criterion line reads it as
+        ${id}_at_NAME."""
         if not lo < hi:
             raise CharError(f"{self.block.name}: empty search bracket {lo:.3g} to {hi:.3g} s")
         search_id = f"{self.block.name}{len(self.block.searches)}s"
@@ -152,7 +174,13 @@ class Planner:
 
         search = Search(search_id, None, tstop, lo, hi, [fill(line) for line in criterion], fill(ok),
                         [fill(line) for line in nominal],
-                        [(key, f"{search_id}_{key}") for key in outputs], tmax=tmax, meta=meta)
+                        [(key, f"{search_id}_{key}") for key in outputs], tmax=tmax, meta=meta,
+                        times=[(name, fill(when) if isinstance(when, str) else fmt(when))
+                               for name, when in times],
+                        starts=[(t - wave.ramp / 2, m) for wave in waves.values() for t, _, m in wave.edges],
+                        stop_shift=stop_shift)
+        if not search.starts:
+            raise CharError(f"{self.block.name}: a search with no input edge")
         search.stimulus = (waves, (lo, hi), q0, load)
         self.block.searches.append(search)
 
@@ -291,14 +319,15 @@ def clear_to_q(cell, corner, slews, loads=LOADS):
 
 
 def _nominal(plan, cell, level, tc):
-    """Clk-to-Q and the time Q is within 10 % of VDD of `level`, at the long end of a search."""
+    """Clk-to-Q and the time Q is within 10 % of VDD of `level`, at the long end of a search,
+    kept as times at lead 0."""
     direction = "rise" if level else "fall"
     settled = fmt((0.9 if level else 0.1) * plan.vdd)
     return [plan.delay("d0", cell.clock.lower(), "rise", cell.output.lower(), direction, 0.0),
             f"meas tran {{id}}_t90 when v({cell.output.lower()})={settled} {direction}=1",
             f"let {{id}}_tcv = {fmt(tc)} + {PUSHOUT} * {{id}}_d0",
             'set {id}_tc = "$&{id}_tcv"',
-            f"let {{id}}_twv = {{id}}_t90 + {PUSHOUT - 1:.3g} * {{id}}_d0",
+            f"let {{id}}_twv = {{id}}_t90 + ${{id}}_lead + {PUSHOUT - 1:.3g} * {{id}}_d0",
             'set {id}_tw = "$&{id}_twv"']
 
 
@@ -307,13 +336,14 @@ def _capture(plan, cell, level, stop):
     the nominal settling time plus the same slack to the end it stays within 10 % of VDD
     of it."""
     q = cell.output.lower()
-    criterion = [plan.find("qc", q, "${id}_tc"),
-                 f"meas tran {{id}}_qw {'min' if level else 'max'} v({q}) from=${{id}}_tw to={fmt(stop)}"]
+    criterion = [plan.find("qc", q, "${id}_at_tc"),
+                 f"meas tran {{id}}_qw {'min' if level else 'max'} v({q}) from=${{id}}_at_tw to=${{id}}_at_stop"]
     if level:
         ok = f"({{id}}_qc gt {fmt(plan.half)}) * {plan.near('{id}_qw', 1)}"
     else:
         ok = f"({{id}}_qc lt {fmt(plan.half)}) * {plan.near('{id}_qw', 0)}"
-    return criterion, ok
+    times = [("tc", "${id}_tc"), ("tw", "${id}_tw"), ("stop", stop)]
+    return criterion, ok, times
 
 
 def setup_hold(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CONSTRAINT_CLOCK_SLEWS):
@@ -335,9 +365,9 @@ def setup_hold(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CONSTRAI
                     waves[cell.clock].edge(tc, 1)
                     stop = tc + rc / 2 + WATCH
                     nominal = _nominal(plan, cell, new, tc)
-                    criterion, ok = _capture(plan, cell, new, stop)
-                    plan.search(waves, stop, lo, hi, criterion, ok, q0=1 - new,
-                                nominal=nominal, outputs=["d0"], i=i, j=j, new=new)
+                    criterion, ok, times = _capture(plan, cell, new, stop)
+                    plan.search(waves, stop, lo, hi, criterion, ok, q0=1 - new, nominal=nominal,
+                                outputs=["d0"], times=times, i=i, j=j, new=new)
                 else:
                     # The edge stores the old D over a Q that held the other level. From a Q
                     # that already held the old level, Q's staying within 10 % of VDD of it
@@ -351,9 +381,9 @@ def setup_hold(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CONSTRAI
                     stop = tc + hi + rd / 2 + WATCH
                     old = 1 - new
                     nominal = _nominal(plan, cell, old, tc)
-                    criterion, ok = _capture(plan, cell, old, stop)
+                    criterion, ok, times = _capture(plan, cell, old, stop)
                     plan.search(waves, stop, lo, hi, criterion, ok, q0=new, nominal=nominal,
-                                outputs=["d0"], i=i, j=j, new=new)
+                                outputs=["d0"], times=times, i=i, j=j, new=new)
     return plan.done()
 
 
@@ -376,9 +406,9 @@ def recovery_removal(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CO
                 waves[cell.clock].edge(tc, 1)
                 stop = tc + rc / 2 + WATCH
                 nominal = _nominal(plan, cell, 1, tc)
-                criterion, ok = _capture(plan, cell, 1, stop)
-                plan.search(waves, stop, lo, hi, criterion, ok, q0=0,
-                            nominal=nominal, outputs=["d0"], i=i, j=j)
+                criterion, ok, times = _capture(plan, cell, 1, stop)
+                plan.search(waves, stop, lo, hi, criterion, ok, q0=0, nominal=nominal,
+                            outputs=["d0"], times=times, i=i, j=j)
             else:
                 lo = -(0.3 * NS + 0.3 * rr + 0.5 * rc)
                 hi = 0.3 * NS + 0.25 * rr + 0.5 * rc
@@ -386,8 +416,9 @@ def recovery_removal(cell, corner, kind, slews=CONSTRAINED_SLEWS, clock_slews=CO
                 waves[cell.reset].edge(tc, 1, 1.0)
                 stop = tc + hi + rr / 2 + WATCH
                 waves[cell.clock].edge(tc, 1)
-                criterion = [plan.extreme("qx", "max", q, tc - rc / 2, stop)]
-                plan.search(waves, stop, lo, hi, criterion, plan.near("{id}_qx", 0), q0=0, i=i, j=j)
+                criterion = ["meas tran {id}_qx max v(" + q + ") from=${id}_at_start to=${id}_at_stop"]
+                plan.search(waves, stop, lo, hi, criterion, plan.near("{id}_qx", 0), q0=0,
+                            times=[("start", tc - rc / 2), ("stop", stop)], i=i, j=j)
     return plan.done()
 
 
@@ -409,9 +440,9 @@ def pulse_width(cell, corner, pin, slews):
                 waves[pin].ramp = r
                 waves[pin].edge(t1, 0).edge(t1, 1, 1.0)
                 stop = t1 + hi + r / 2 + WATCH
-                criterion = [plan.find("qe", q, stop - 10 * PS)]
+                criterion = [plan.find("qe", q, "${id}_at_end")]
                 plan.search(waves, stop, lo, hi, criterion, plan.near("{id}_qe", 0), q0=1,
-                            i=i, side="low", clock=clock_level)
+                            times=[("end", stop - 10 * PS)], i=i, side="low", clock=clock_level)
             continue
         for side in ("high", "low"):
             for new in (1, 0):
@@ -433,8 +464,9 @@ def pulse_width(cell, corner, pin, slews):
                     t1 = t0 + 0.6 * NS + r
                     waves[cell.clock].edge(t1, 0).edge(t1, 1, 1.0)
                 stop = t1 + hi + r / 2 + WATCH
-                criterion = [plan.find("qe", q, stop - 10 * PS)]
+                criterion = [plan.find("qe", q, "${id}_at_end")]
                 plan.search(waves, stop, lo, hi, criterion, plan.near("{id}_qe", new), q0=q0,
+                            times=[("end", stop - 10 * PS)],
                             i=i, side=side, new=new)
     return plan.done()
 
@@ -454,13 +486,13 @@ def min_period(cell, corner, slew):
             waves[cell.data].edge(t0, k % 2, k + 0.75)
     lo = 10 * PS
     hi = 3 * NS
-    stop = t0 + PERIOD_EDGES * hi
     criterion, ok = [], []
     for k in range(PERIOD_EDGES):
         criterion += [f"let {{id}}_t{k} = {fmt(t0)} + {k + 0.95} * {{shift}}",
                       plan.find(f"q{k}", q, f"$&{{id}}_t{k}")]
         ok.append(plan.near(f"{{id}}_q{k}", (k + 1) % 2 if cell.toggles else 1 - k % 2))
-    plan.search(waves, stop, lo, hi, criterion, " * ".join(ok), q0=0)
+    # each run ends at its eighth period, which the last sample precedes
+    plan.search(waves, t0, lo, hi, criterion, " * ".join(ok), q0=0, stop_shift=PERIOD_EDGES)
     return plan.done()
 
 

@@ -9,7 +9,7 @@ import jinja2
 
 from . import CharError
 from .cells import ROOT, subckt_ports
-from .plan import fmt
+from .plan import RESOLUTION, RESOLUTION_SHARE, fmt
 
 TEMPLATES = ROOT / "benches" / "char"
 RESULT = re.compile(r"^RESULT (\S+) (\S+) (.*)$")
@@ -60,7 +60,7 @@ def write(cell, corner, blocks, netlist, folder):
         decks[block.name] = circuit
     session = folder / "session.sp"
     session.write_text(env.get_template("session.sp.j2").render(
-        cell=cell.name, corner=corner, blocks=blocks))
+        cell=cell.name, corner=corner, blocks=blocks, resolution=RESOLUTION, share=RESOLUTION_SHARE))
     return session, decks
 
 
@@ -109,7 +109,7 @@ def parse(text, blocks, source="session.log"):
                 if (item.id, key) not in values:
                     raise CharError(f"{source}: {item.id} ({block.name}) printed no {key}")
         for item in block.searches:
-            for key in [k for k, _ in item.outputs] + ["oklo", "okhi", "value"]:
+            for key in [k for k, _ in item.outputs] + ["oklo", "okhi", "low", "value", "probes"]:
                 if (item.id, key) not in values:
                     raise CharError(f"{source}: {item.id} ({block.name}) printed no {key}")
             if values[(item.id, "okhi")] != 1:
@@ -118,4 +118,18 @@ def parse(text, blocks, source="session.log"):
             if values[(item.id, "oklo")] != 0:
                 raise CharError(f"{source}: {item.id} ({block.name}, {item.meta}) works even at the "
                                 f"shortest {item.lo:.4g} s of its search")
+            # the ends come back as the session printed them, to nine digits
+            low, high = values[(item.id, "low")], values[(item.id, "value")]
+            ends = float(fmt(item.lo)), float(fmt(item.hi))
+            if not ends[0] <= low < high <= ends[1] or high - low > resolution(low, high) * (1 + 1e-6):
+                raise CharError(f"{source}: {item.id} ({block.name}, {item.meta}) ends between "
+                                f"{low:.4g} and {high:.4g} s, not within its resolution")
     return values
+
+
+def resolution(low, high):
+    """The widest bracket a search may end with: 4 % of the boundary's size, or 1.9 ps
+    where that is less or the bracket holds 0."""
+    if low * high <= 0:
+        return RESOLUTION
+    return max(RESOLUTION, RESOLUTION_SHARE * min(abs(low), abs(high)))
