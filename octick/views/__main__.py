@@ -2,13 +2,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import CORNERS, TYPICAL, ViewsError, area, liberty, library_name, verilog
+from . import CORNERS, TYPICAL, ViewsError, area, compare, liberty, library_name, verilog
 
 
 def parse(argv):
     p = argparse.ArgumentParser(prog="python3 -m octick.views",
-                                description="Liberty, Verilog models and the area table.")
-    p.add_argument("view", nargs="?", default="all", choices=("liberty", "verilog", "area", "all"))
+                                description="Liberty, Verilog models and the area table, and "
+                                            "the comparison of two Liberty files.")
+    p.add_argument("view", nargs="?", default="all",
+                   choices=("liberty", "verilog", "area", "all", "compare"))
+    p.add_argument("files", nargs="*", metavar="OLD.lib NEW.lib",
+                   help="compare: pairs of Liberty files, each new one against the old before it")
     p.add_argument("--char", default="build/char", help="characterisation results")
     p.add_argument("--out", default="build", help="writes OUT/lib, OUT/verilog and OUT/docs")
     p.add_argument("--lef", default="lef", help="the cells' LEF")
@@ -22,11 +26,17 @@ def parse(argv):
     args = p.parse_args(argv)
     if args.check and args.view != "verilog":
         p.error("--check goes with the view verilog")
+    if args.view == "compare" and (not args.files or len(args.files) % 2):
+        p.error("compare takes pairs of Liberty files, OLD.lib NEW.lib [OLD.lib NEW.lib ...]")
+    if args.files and args.view != "compare":
+        p.error(f"files are given to compare only, not to {args.view}")
     return args
 
 
 def main(argv):
     args = parse(argv)
+    if args.view == "compare":
+        return compare.run(args.files)
     out = Path(args.out)
     lib = Path(args.lib) if args.lib else out / "lib" / f"{library_name(TYPICAL)}.lib"
     try:
