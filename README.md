@@ -258,7 +258,7 @@ cells/NAME/{NAME.cdl, NAME.toml}    schematic and generator parameters    now: t
 layout/templates/*.tcl.j2           Magic Tcl templates                   now
 octick/layout/                      the layout generator                  now
 octick/characterise/                the ngspice characteriser             now
-octick/views/                       Liberty, Verilog and area writers     now
+octick/views/                       Liberty, Verilog and area writers, Liberty comparison   now
 octick/sheets/                      the datasheet writer                  now
 octick/block/                       the block's flow, area figure, pages and netlist checks   now
 benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400, syncgen

@@ -86,3 +86,45 @@ log beside it in `build/char/CORNER/NAME/`.
 | decks, session | every circuit deck by block name, and the session deck |
 
 Every entry names the block whose deck made it under `deck`.
+
+## Comparing two Liberty files
+
+A faster characterisation must give a Liberty that matches the one it replaces within the
+tolerance of signoff's arcs check. `python3 -m octick.views compare` reads each pair of
+files with liberty-parser and compares every number in them, the new file against the old:
+
+    python3 -m octick.views compare lib/oc_central_typ_1p20V_25C.lib build/lib/oc_central_typ_1p20V_25C.lib \
+        lib/oc_central_slow_1p08V_125C.lib build/lib/oc_central_slow_1p08V_125C.lib \
+        lib/oc_central_fast_1p32V_m40C.lib build/lib/oc_central_fast_1p32V_m40C.lib
+
+Groups are paired by their name, pin, related pin, timing_type, timing_sense and when, not
+by their place in the file. Numbers are compared as the decimal text of the file, so an entry
+that lies exactly at its tolerance passes. Each number belongs to one kind:
+
+| kind | numbers | passes where |
+|---|---|---|
+| cell delay | cell_rise, cell_fall | abs(new - old) <= max(2 ps, 5 % of abs(old)) |
+| transition | rise_transition, fall_transition | as cell delay |
+| setup_rising, hold_rising, recovery_rising, removal_rising | rise_constraint and fall_constraint of that timing_type | as cell delay |
+| min_pulse_width | rise_constraint (high pulse) and fall_constraint (low pulse) | as cell delay |
+| minimum_period | min_period of each clock pin | as cell delay |
+| internal power | rise_power and fall_power | abs(new - old) <= 5 % of abs(old), two zeros being equal |
+| pin capacitance | capacitance, rise_capacitance and fall_capacitance | as internal power |
+| leakage | each leakage_power value and cell_leakage_power | as internal power |
+| other numbers | area, max_transition, min_capacitance, max_capacitance, the library's thresholds, nominal values and operating conditions | equal |
+
+For each pair the command prints a line per kind with the largest difference (in ps for the
+time kinds, in % of the old value for the others), where it lies (cell, pin, arc or when
+condition, index pair and index values), both values and PASS or FAIL, and a kind that
+neither file holds is printed as absent. Because 5 % of a large value allows more than 2 ps
+on a small one, a kind can fail while its largest difference passes, and a second line then
+names the entry furthest past its own tolerance. The last line gives the verdict over every
+pair. The command exits with 0 when every kind passes, with 1 when an entry lies outside its
+tolerance, and with 2 for a file that is missing, cannot be parsed, holds a number that is
+not finite or has a time_unit other than 1ns. It also exits with 2 when the two files differ
+in structure: a cell, pin, arc, table, attribute or when condition in one file only, or an
+index vector, table template or text attribute (function, timing_sense, a unit) that
+differs. Each such difference is printed on a line of its own. Comments are not read, so the
+notes at the head of a Liberty file are not compared.
+
+The comparison has not yet been run on the faster characterisation.
