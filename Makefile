@@ -21,11 +21,18 @@ SHELL := bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-.PHONY: all gds lef extract char views lib verilog area signoff pytest test clean
+.PHONY: all gds lef extract char views lib verilog area signoff pytest test steps clean
 
 all: gds lef
 
 gds: $(GDS)
+
+# STEP TIMES
+
+# Each timed command appends "STEP START END" (seconds since the epoch) to build/log/steps.txt,
+# and `make steps` prints the wall time of each step, side by side steps included.
+STEPS := build/log/steps.txt
+timed = @mkdir -p $(dir $(STEPS)); echo '$(2)'; start=$$(date +%s); $(2); echo "$(1) $$start $$(date +%s)" >> $(STEPS)
 
 # PYTHON PACKAGES
 
@@ -42,13 +49,16 @@ lef: $(LEFS)
 
 # writes build/gds, build/cells and build/lef
 build/gds/%.gds: cells/$$*/$$*.toml cells/$$*/$$*.cdl $(TEMPLATES) $(GENERATOR) | $(PYDEPS)
-	$(PYTHON) -m octick.layout $*
+	$(call timed,layout,$(PYTHON) -m octick.layout $*)
 
 # `make test` never refreshes the committed LEF. signoff's rebuilt check holds it to the
-# one just built, so a layout change committed without its LEF fails CI.
-lef/%.lef: build/gds/%.gds
-	@test -s build/lef/$*.lef || { echo "make: $< was built but build/lef/$*.lef is missing" >&2; exit 1; }
-	cp build/lef/$*.lef $@
+# one just built, so a layout change committed without its LEF fails CI. The committed views
+# have no rule of their own, so that a step that reads them never rebuilds them.
+lef: $(GDS)
+	@for cell in $(CELLS); do \
+	  test -s build/lef/$$cell.lef || { echo "make: build/lef/$$cell.lef is missing" >&2; exit 1; }; \
+	  cp build/lef/$$cell.lef lef/$$cell.lef; \
+	done
 
 # CHARACTERISATION
 
@@ -56,12 +66,12 @@ CHAR_SOURCES := $(wildcard octick/characterise/*.py) $(wildcard benches/char/*.j
 EXTRACTED    := $(LIB_CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds
-	signoff extract signoff/central.toml --out build/signoff/extract-$* $*
+	$(call timed,extraction,signoff extract signoff/central.toml --out build/signoff/extract-$* $*)
 
 # every cell at every corner, one ngspice session each, on every core
 char: build/char/.done
 build/char/.done: $(EXTRACTED) $(CHAR_SOURCES) | $(PYDEPS)
-	$(PYTHON) -m octick.characterise
+	$(call timed,characterisation,$(PYTHON) -m octick.characterise)
 	@touch $@
 
 # VIEWS
@@ -74,32 +84,26 @@ MODELS      := $(CHAR_CELLS:%=build/verilog/%.v)
 
 views: $(BUILT_LIBS) $(MODELS) build/docs/area.md
 
-# Like lef, these copy the built views over the committed ones, and `make test` runs none
-# of them.
-lib: $(CORNERS:%=lib/oc_central_%.lib)
-verilog: $(CHAR_CELLS:%=verilog/%.v)
-area: docs/area.md
-
 # The views read build/lef, which signoff's rebuilt check holds equal to lef/.
 $(BUILT_LIBS): build/lib/oc_central_%.lib: build/char/.done $(CHAR_GDS) $(VIEWS) | $(PYDEPS)
-	$(PYTHON) -m octick.views liberty --lef build/lef --corner $*
+	$(call timed,views,$(PYTHON) -m octick.views liberty --lef build/lef --corner $*)
 
 $(MODELS) &: $(TYPICAL_LIB) $(VIEWS) | $(PYDEPS)
-	$(PYTHON) -m octick.views verilog
+	$(call timed,views,$(PYTHON) -m octick.views verilog)
 
 build/docs/area.md: $(GDS) $(VIEWS) | $(PYDEPS)
-	$(PYTHON) -m octick.views area --lef build/lef
+	$(call timed,views,$(PYTHON) -m octick.views area --lef build/lef)
 
-lib/%.lib: build/lib/%.lib
-	@mkdir -p $(dir $@)
-	cp $< $@
+# Like lef, these copy the built views over the committed ones, and `make test` runs none
+# of them. oc_pshrink_1's model is written by hand.
+lib: $(BUILT_LIBS)
+	cp $^ lib/
 
-# oc_pshrink_1's model is written by hand
-verilog/oc_tspc_%.v: build/verilog/oc_tspc_%.v
-	cp $< $@
+verilog: $(MODELS)
+	cp $^ verilog/
 
-docs/area.md: build/docs/area.md
-	cp $< $@
+area: build/docs/area.md
+	cp $< docs/area.md
 
 # DATASHEETS
 
@@ -126,7 +130,7 @@ datasheets: $(SHEET_FILES:%=docs/datasheets/%)
 # the start of every run. octick.sheets says so when it is missing.
 $(BUILT_SHEETS) &: build/char/.done $(GDS) $(SHEET_CELLS:%=build/extracted/%.spice) \
                    $(SHEET_SOURCES) $(VIEWS) $(wildcard $(SHEET_VALUES)) | $(PYDEPS)
-	$(PYTHON) -m octick.sheets --lef build/lef $(SHEETS_FLAGS)
+	$(call timed,datasheets,$(PYTHON) -m octick.sheets --lef build/lef $(SHEETS_FLAGS))
 
 docs/datasheets/%: build/docs/datasheets/%
 	@mkdir -p $(dir $@)
@@ -134,22 +138,24 @@ docs/datasheets/%: build/docs/datasheets/%
 
 # BLOCK
 
-# oc_syncgen through OpenROAD-flow-scripts, with the committed LEF and Liberty of our cells
+# oc_syncgen through OpenROAD-flow-scripts, with the committed LEF and Liberty of our cells,
+# so that it runs beside the characterisation
 BLOCK_SOURCES := block/rtl/oc_syncgen.v $(wildcard block/flow/*) octick/block/flow.py
 BLOCK_BUILT   := $(addprefix build/block/,1_synth.v oc_syncgen.cdl) \
                  $(addprefix build/block/6_final.,odb gds v sdc spef)
 CELL_CDLS     := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+COMMITTED     := $(LEFS) $(CORNERS:%=lib/oc_central_%.lib)
 
 .PHONY: block flow-report
 
 block: $(BLOCK_BUILT) build/docs/block/flow.md
 
 # The flow keeps its log in build/log/block-flow.log.
-$(BLOCK_BUILT) &: $(BLOCK_SOURCES) $(GDS) $(BUILT_LIBS) $(CELL_CDLS) | $(PYDEPS)
-	$(PYTHON) -m octick.block flow
+$(BLOCK_BUILT) &: $(BLOCK_SOURCES) $(GDS) $(COMMITTED) $(CELL_CDLS) | $(PYDEPS)
+	$(call timed,flow,$(PYTHON) -m octick.block flow)
 
 build/docs/block/flow.md: $(BLOCK_BUILT) block/flow/report.tcl $(wildcard octick/block/*.py) | $(PYDEPS)
-	$(PYTHON) -m octick.block report
+	$(call timed,flow,$(PYTHON) -m octick.block report)
 
 # Like area, this copies the built report over the committed one.
 flow-report: docs/block/flow.md
@@ -183,7 +189,7 @@ block-datasheet: $(BLOCK_PAGE_FILES:%=docs/block/%)
 # empties build/signoff at the start of every run. octick.block page says so when they are
 # missing.
 $(BUILT_BLOCK_PAGE) &: $(BLOCK_BUILT) $(BLOCK_PAGE_SOURCES) $(wildcard $(BLOCK_RUN)) | $(PYDEPS)
-	$(PYTHON) -m octick.block page $(BLOCK_PAGE_FLAGS)
+	$(call timed,block page,$(PYTHON) -m octick.block page $(BLOCK_PAGE_FLAGS))
 
 $(BLOCK_PAGE_FILES:%=docs/block/%): docs/block/%: build/docs/block/%
 	@mkdir -p $(dir $@)
@@ -204,7 +210,9 @@ signoff: gds views block
 	@mkdir -p build/log
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/log/signoff-$$config.log; \
+	  start=$$(date +%s); \
 	  signoff run signoff/$$config.toml 2>&1 | tee $$log; \
+	  echo "signoff $$config $$start $$(date +%s)" >> $(STEPS); \
 	  last=$$(tail -n 1 $$log | tr -d '\r'); \
 	  case "$$last" in \
 	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
@@ -214,19 +222,35 @@ signoff: gds views block
 
 # One worker a core, because most tests wait on one ngspice or Yosys run
 pytest: | $(PYDEPS)
-	$(PYTHON) -m pytest -q -n $$(nproc) --dist load tests
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n $$(nproc) --dist load --durations=10 tests)
 
 # CI
 
-# in order, stopping at the first failure, whatever -j says
+# In order, stopping at the first failure. The layouts, then the characterisation beside
+# the block's place and route, then the datasheets beside the block page run two at a time.
 test:
-	$(MAKE) gds
-	$(MAKE) views
-	$(MAKE) block
+	@mkdir -p build/log && rm -f $(STEPS)
+	$(MAKE) -j2 gds
+	$(MAKE) -j2 views block
 	$(MAKE) signoff
-	$(MAKE) sheets
-	$(MAKE) block-page
+	$(MAKE) -j2 sheets block-page
 	$(MAKE) pytest
+	@$(MAKE) --no-print-directory steps
+
+# wall time of each step from build/log/steps.txt, and of each signoff group from its log
+steps:
+	@test -s $(STEPS) || { echo "make: $(STEPS) is empty; run make test first" >&2; exit 1; }
+	@echo "step times (wall, seconds; steps that ran side by side overlap)"
+	@awk '{ name = $$1; for (i = 2; i < NF - 1; i++) name = name " " $$i; \
+	        if (!(name in first) || $$(NF - 1) < first[name]) first[name] = $$(NF - 1); \
+	        if ($$NF > last[name]) last[name] = $$NF; \
+	        if (!(name in seen)) { seen[name] = 1; order[++n] = name } } \
+	      END { for (k = 1; k <= n; k++) printf "  %-22s %6d\n", order[k], last[order[k]] - first[order[k]] }' $(STEPS)
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  test -f build/log/signoff-$$config.log || continue; \
+	  grep -E '^(PASS|OPEN|FAIL|N/A) +[a-z]+ .*, [0-9]+ s$$' build/log/signoff-$$config.log \
+	    | awk -v config=$$config '{ printf "  signoff %s %-10s %6d\n", config, $$2, $$(NF - 1) }'; \
+	done
 
 clean:
 	rm -rf build

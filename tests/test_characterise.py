@@ -319,6 +319,27 @@ def test_pulse_width_search_finds_the_ten_percent_boundary(tmp_path):
     assert within(found[search.id], boundary)
 
 
+# A KNOWN MISS
+
+# The low-pulse search of oc_tspc_div2_1 at ff with a 0.6408 ns clock transition ends near
+# 0.41 ns, yet single runs fail at 0.474, 0.50 and 0.55 ns and work again from 0.575 ns
+# (python3 -m octick.characterise probes, 2026-12-21): the criterion is not monotonic there,
+# and the Liberty's min_pulse_width is too short. The row project:char:div2_low_pulse_ff of
+# signoff/pending holds it open.
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="project:char:div2_low_pulse_ff in signoff/pending")
+def test_div2_low_pulse_above_its_liberty_width_divides(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "oc_tspc_div2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run `make char` first"
+    fast = [corner for corner in corners() if corner.process == "ff"][0]
+    block = plans.pulse_width(CELLS["oc_tspc_div2_1"], fast, "CLK", [0.0186, 0.6408])
+    block.searches = [s for s in block.searches if s.meta == {"i": 1, "side": "low", "new": 1}]
+    (search,) = block.searches
+    search.lo, search.hi = 0.41 * NS, 0.50 * NS
+    session, _ = write(CELLS["oc_tspc_div2_1"], fast, [block], netlist, tmp_path / "width")
+    parse(run(session), [block])
+
+
 # A SECOND SIMULATION
 
 @pytest.mark.ngspice

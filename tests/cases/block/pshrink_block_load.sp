@@ -33,8 +33,8 @@ XC3 n3 y3 vdd 0 sg13g2_inv_1
 XL3 l3 y3 vdd 0 sg13g2_inv_4
 CW3 y3 0 WIRE3
 
-* the second pulse, after the RC node has recovered once as in the block
-.tran 10p 23n 0 10p
+* the second pulse, after the RC node has recovered once as in the block; it ends by 12.6 ns
+.tran 10p 13.5n 0 10p
 .meas tran tpw0 trig v(y0) val={vdd/2} td=10.5n rise=1 targ v(y0) val={vdd/2} td=10.5n fall=1
 .meas tran tpw1 trig v(y1) val={vdd/2} td=10.5n rise=1 targ v(y1) val={vdd/2} td=10.5n fall=1
 .meas tran tpw2 trig v(y2) val={vdd/2} td=10.5n rise=1 targ v(y2) val={vdd/2} td=10.5n fall=1

@@ -12,10 +12,64 @@ oc_pshrink_1 with ngspice on the netlist that `signoff extract signoff/central.t
 Each cell and corner is one ngspice session (`build/char/CORNER/NAME/session.sp`), run in
 batch with one thread in a folder of its own, with the kit's `.spiceinit` beside it. The
 session sources one circuit deck per measurement (`delay.sp`, `setup.sp` and so on, from
-`benches/char/circuit.sp.j2`) and loops over its grid with `alterparam`. Searches bisect in
-ngspice's control language to 1 ps. A session whose log holds an error, a failed measure,
-a missing or doubled result, or a search whose bracket does not hold stops the run, and
-nothing is written for that cell and corner.
+`benches/char/circuit.sp.j2`) and loops over its grid with `alterparam`. Every run starts
+with `destroy all`, because ngspice otherwise keeps the vectors of every earlier run and
+each run gets slower. A session whose log holds an error, a failed measure, a missing or
+doubled result, or a search whose bracket does not hold or did not close stops the run,
+and nothing is written for that cell and corner.
+
+## Searches
+
+Setup, hold, recovery, removal, pulse width and the minimum period are searched in
+ngspice's control language. A search first runs the long end of its bracket, which must
+work and gives the nominal clk-to-Q, then bisects until the bracket is narrower than 4 % of
+the boundary or 1.9 ps, whichever is wider, and reports the working end. That is finer than
+signoff's arcs check can tell apart (5 % or 2 ps), so the Liberty's constraint lies at most
+one resolution on the safe side of the boundary. The short end is run only when no
+bisection run failed, and it must fail. Each run's log line `PROBE ID SHIFT OK` gives the
+path of the search.
+
+Almost every time step of a search run is limited by its TMAX of 20 ps, so a run costs
+its simulated time. Each run is therefore moved earlier by the quiet time before its first
+input edge, so that the first edge starts where it does at the bracket's earliest end, and
+its measurement times move with it. The minimum-period search ends each run at its eighth
+period instead of at the eighth period of the bracket's long end. Three shortcuts were
+tried and left out:
+
+- A larger TMAX moves constraints. At 50 ps the setup of oc_tspc_dff_1 at typ moved by up
+  to 13 ps.
+- Copies of the cell side by side in one deck cost as much per candidate as separate runs.
+  One run of oc_tspc_dff_1's setup deck took about 0.12 s with one copy, 0.33 to 0.40 s
+  with four and 1.0 s with eight.
+- Starting each search from the answer of its neighbouring grid point, with a window that
+  widened until it held, took 441 runs for the 53 searches of oc_tspc_dff_1 at typ against
+  498 without, but it moved two entries outside the arcs check's tolerance. The criterion
+  is not monotonic everywhere (see below), so a search that starts elsewhere can end on
+  another boundary.
+
+Moving a whole run in time left every result of oc_tspc_dff_1's setup and hold searches at
+typ unchanged to the last printed digit (a scratch run with every edge 7 ps later).
+
+The same four cells at the same three corners, old (at 66575c5) and new side by side on two
+cores of one machine, each with `python3 -m octick.characterise -j 2` pinned to those cores
+and the same extracted netlists (one run each, 2026-12-21):
+
+| characteriser | core time (user + sys) | wall time |
+|---|---|---|
+| at 66575c5 | 2539 s | 1426 s |
+| now | 824 s | 460 s |
+
+That is 3.08 times faster in core-seconds. The delay, transition, energy, capacitance and
+leakage runs gave the same numbers as before, and a second run of the new characteriser gave
+the same results again. In each of the 447 searches the old answer lies inside the new
+search's last bracket, so every constraint, pulse width and minimum period moved by less than
+its resolution, and always to the safe side.
+
+A search finds one boundary of its criterion, and the criterion is not monotonic
+everywhere. For a low CLK pulse of oc_tspc_div2_1 at ff with a 0.6408 ns transition, the
+search ends near 0.41 ns, yet single runs leave Q wrong at 0.474, 0.50 and 0.55 ns and
+divide again from 0.575 ns. That table entry is too short, and it is an open item of
+`signoff/pending`.
 
 ## Conventions
 
