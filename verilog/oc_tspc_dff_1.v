@@ -24,8 +24,8 @@ module oc_tspc_dff_1 (D, CLK, Q);
 	specify
 		(posedge CLK => (Q +: D)) = (0.226, 0.244);
 		$setuphold(posedge CLK, posedge D, 0.031, 0.049);
-		$setuphold(posedge CLK, negedge D, 0.078, -0.041);
-		$width(posedge CLK, 0.084);
+		$setuphold(posedge CLK, negedge D, 0.079, -0.041);
+		$width(posedge CLK, 0.085);
 		$width(negedge CLK, 0.045);
 	endspecify
 

@@ -31,12 +31,12 @@ module oc_tspc_dffr_1 (D, CLK, RESET_B, Q);
 	specify
 		(posedge CLK => (Q +: D)) = (0.227, 0.241);
 		(negedge RESET_B => (Q +: 1'b0)) = (0.240, 0.240);
-		$setuphold(posedge CLK, posedge D, 0.042, 0.035);
-		$setuphold(posedge CLK, negedge D, 0.107, -0.056);
+		$setuphold(posedge CLK, posedge D, 0.043, 0.036);
+		$setuphold(posedge CLK, negedge D, 0.107, -0.055);
 		$recrem(posedge RESET_B, posedge CLK, 0.037, 0.009);
 		$width(posedge CLK, 0.082);
 		$width(negedge CLK, 0.059);
-		$width(negedge RESET_B, 0.079);
+		$width(negedge RESET_B, 0.080);
 	endspecify
 
 endmodule

@@ -23,8 +23,8 @@ module oc_tspc_div2_1 (CLK, Q);
 
 	specify
 		(posedge CLK => (Q +: ~Q)) = (0.259, 0.264);
-		$width(posedge CLK, 0.096);
-		$width(negedge CLK, 0.042);
+		$width(posedge CLK, 0.097);
+		$width(negedge CLK, 0.043);
 	endspecify
 
 endmodule

@@ -181,4 +181,8 @@ index vector, table template or text attribute (function, timing_sense, a unit) 
 differs. Each such difference is printed on a line of its own. Comments are not read, so the
 notes at the head of a Liberty file are not compared.
 
-The comparison has not yet been run on the faster characterisation.
+The Liberty of the faster characterisation against the one at 66575c5 passes at all three
+corners (`docs/liberty-compare.txt`, 2026-12-21). Delays, transitions, internal power, pin
+capacitance and leakage are equal. The largest moves are 15.2 ps of setup (2.3 % of
+0.656 ns), 11.8 ps of hold, 5.7 ps of recovery, 3.6 ps of removal, 68.8 ps of a 2.1 ns reset
+pulse width (3.3 %) and 6.6 ps of minimum period.
