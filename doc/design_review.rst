@@ -113,10 +113,12 @@ prints it.
      - A pytest holding 6_final.v to the synthesised netlist plus the listed clock buffers
        and fill. lvs of signoff/syncgen.toml.
      - Built and passing. Every instance and net but the clock and the supplies is marked
-       dont_touch before the floorplan (``block/flow/keep_netlist.tcl``), and no repair
-       step runs after clock-tree synthesis. ``tests/test_block_netlist.py`` holds
-       6_final.v to 1_synth.v plus four clock-tree buffers, and the CDL to 6_final.v plus
-       fill. lvs of ``signoff run signoff/syncgen.toml`` passes.
+       dont_touch before the floorplan (``block/flow/keep_netlist.tcl``). The only repair
+       after clock-tree synthesis is the hold repair after global routing
+       (``block/flow/repair_hold.tcl``), which frees the nets and instances of the short
+       hold checks alone. ``tests/test_block_netlist.py`` holds 6_final.v to 1_synth.v plus
+       four clock-tree buffers and the hold cells on data nets, and the CDL to 6_final.v
+       plus fill. lvs of ``signoff run signoff/syncgen.toml`` passes.
    * - DR7, decoder inputs switch apart
      - An unregistered decoder sees a false state while c0 and c1 switch at different
        times, and a shrinker turns it into a false pulse.
@@ -303,16 +305,22 @@ prints it.
        of our flip-flops in series then tolerate only about 90 ps of clock skew.
      - Medium, a block with more skew fails hold in silicon unless timing sees it
      - None in the cell. The characterisation measures hold, the Liberty carries it, and
-       the datasheet states the skew it allows.
+       the datasheet states the skew it allows. In the block the flow repairs hold after
+       global routing (``block/flow/repair_hold.tcl``), where ``repair_timing -hold`` puts
+       kit buffers on each path short of a 20 ps margin at any corner and nothing else is
+       freed.
      - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
-     - Built. The hold of D rising at the sharpest CLK and D is 49 / 84 / 32 ps at tt / ss
-       / ff, and up to 446 ps at tt with slow D and CLK (``make char``, 2026-12-20). The
-       arcs check simulates each table at one grid point. In the routed oc_syncgen the
-       worst hold is u_rst0 to u_rst1, a Q wired straight to a D, with 16 / 55 / -4 ps of
-       slack at tt / ss / ff after the 50 ps clock uncertainty (``docs/block/flow.md``).
-       The netlist is kept as synthesised, so no hold buffer is added. The extracted block
-       at ff releases its reset and follows Table 4.2 (bench syncgen), which shows the path
-       without any uncertainty (open item project:block:hold_slack_ff).
+     - Built and passing. The hold of D rising at the sharpest CLK and D is 49 / 84 / 32
+       ps at tt / ss / ff, and up to 446 ps at tt with slow D and CLK (``make char``,
+       2026-12-20). The arcs check simulates each table at one grid point. In the routed
+       oc_syncgen u_rst0 to u_rst1, a Q wired straight to a D, had 16 / 55 / -4 ps of
+       slack at tt / ss / ff after the 50 ps clock uncertainty. The repair puts one
+       sg13g2_buf_1 (hold1) between them, which gives the path 81 / 159 / 40 ps. The
+       worst hold slack is now 81 / 159 / 34 ps, the last on the removal check of u_o0
+       (``python3 -m octick.block flow`` and ``report``, 2026-12-21, in
+       ``docs/block/flow.md``). ``tests/test_block_flow.py`` holds setup and hold at
+       every corner to 0, and the bench syncgen on the extracted block follows Table 4.2
+       at tt, ss and ff (``signoff run signoff/syncgen.toml``, 2026-12-21).
 
    * - Reset released near a clock edge
      - A scratch run on the extracted oc_tspc_dffr_1 released RESET_B 20 ps apart around

@@ -443,7 +443,7 @@ def test_multiple_devices_counted(library, tmp_path):
 
 def test_synthesis_has_a_cell_the_cdl_lacks(library):
     with pytest.raises(BlockError, match=r"sg13g2_inv_1: 2 in the synthesis, 1 in .*case_block"
-                                         r"\.cdl less its clock buffers and fill"):
+                                         r"\.cdl less its clock buffers, hold cells and fill"):
         compare(library, synthesis={**CASE_SYNTHESIS, "sg13g2_inv_1": 2})
 
 
@@ -462,6 +462,68 @@ def test_buffer_not_named_as_clock_tree(library, tmp_path):
     cdl = edited(tmp_path, CASE_CDL, "Xclkbuf_1_0__f_clk", "X_07_")
     with pytest.raises(BlockError, match="sg13g2_buf_1: 0 in the synthesis, 1 in "):
         compare(library, cdl=cdl)
+
+
+# HOLD CELLS OF THE CASE BLOCK
+
+# sg13g2_dlygate4sd3_1 is 4 nmos and 4 pmos in the kit's CDL.
+HOLD_CDL = "Xhold1 c1 c1_late VDD VSS sg13g2_dlygate4sd3_1\n"
+HOLD_LAYOUT = "".join(
+    f"Xh{i}{kind[0]} xhold1_n{i} xhold1_n{i - 1} {rail} {rail} sg13_lv_{kind} w=0.42u l=0.5u "
+    f"pre_layout=0\n" for i in range(4) for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")))
+FILL_LINE = "X5 VSS VDD VSS VSS sg13_lv_nmos"
+
+
+def with_hold(tmp_path, cdl_line=HOLD_CDL, layout_lines=HOLD_LAYOUT):
+    cdl = edited(tmp_path, CASE_CDL, "XFILLER_0_0", cdl_line + "XFILLER_0_0")
+    netlist = edited(tmp_path, CASE_LAYOUT, FILL_LINE, layout_lines + FILL_LINE)
+    return cdl, netlist
+
+
+def test_hold_cell_is_added_by_the_flow(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path)
+    found = compare(library, netlist=netlist, cdl=cdl)
+    assert found.layout == found.synthesis == {**CASE_DEVICES, "sg13_lv_nmos": 30,
+                                               "sg13_lv_pmos": 24}
+
+
+def test_hold_cell_one_device_short(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path, layout_lines="".join(HOLD_LAYOUT.splitlines(True)[1:]))
+    with pytest.raises(BlockError, match=r"sg13_lv_nmos: 29 in the layout .*, 30 from the "
+                                         r"synthesis with the clock buffers, hold cells and fill"):
+        compare(library, netlist=netlist, cdl=cdl)
+
+
+def test_hold_cell_missing_from_the_cdl(library, tmp_path):
+    _, netlist = with_hold(tmp_path)
+    with pytest.raises(BlockError, match=r"sg13_lv_nmos: 30 in the layout .*, 26 from the "):
+        compare(library, netlist=netlist)
+
+
+def test_hold_name_on_another_kind(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("sg13g2_dlygate4sd3_1", "sg13g2_inv_1"))
+    with pytest.raises(BlockError, match=r"sg13g2_inv_1: 1 in the synthesis, 2 in .* less its "
+                                         r"clock buffers, hold cells and fill"):
+        compare(library, netlist=netlist, cdl=cdl)
+
+
+def test_delay_cell_not_named_as_hold(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("Xhold1", "X_07_"))
+    with pytest.raises(BlockError, match="sg13g2_dlygate4sd3_1: 0 in the synthesis, 1 in "):
+        compare(library, netlist=netlist, cdl=cdl)
+
+
+def test_hold_cell_without_cdl(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("dlygate4sd3_1", "dlygate4sd9_1"))
+    with pytest.raises(BlockError, match=r"sg13g2_dlygate4sd9_1, the master of hold1 in .*, is "
+                                         r"neither in the kit's CDL"):
+        compare(library, netlist=netlist, cdl=cdl)
+
+
+def test_hold_cell_garbled(library, tmp_path):
+    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("\n", " m=x\n"))
+    with pytest.raises(BlockError, match="m=x is not a whole number"):
+        compare(library, netlist=netlist, cdl=cdl)
 
 
 def test_fill_without_cdl(library, tmp_path):
@@ -617,7 +679,19 @@ def test_block_layout_less_one_device(at_root, capsys, block_netlist):
     netlist.write_text(text.replace(line, "", 1))
     fails([*lib_args(our_libs()), "--out", str(at_root / "work")], capsys,
           rf"sg13_lv_pmos: {pmos - 1} in the layout .*, {pmos} from the synthesis with the clock "
-          r"buffers and fill of .*oc_syncgen\.cdl", layout=layout_args(netlist))
+          r"buffers, hold cells and fill of .*oc_syncgen\.cdl", layout=layout_args(netlist))
+
+
+def test_block_cdl_less_its_hold_cells(at_root, capsys, block_netlist):
+    # the layout then holds the hold cells' devices beyond the synthesis, clock tree and fill
+    lines = BLOCK_CDL.read_text().splitlines(keepends=True)
+    holds = [line for line in lines if re.match(r"Xhold\d+ ", line)]
+    assert holds, f"{BLOCK_CDL} holds no hold cell"
+    cdl = at_root / "oc_syncgen.cdl"
+    cdl.write_text("".join(line for line in lines if line not in holds))
+    fails([*lib_args(our_libs()), "--out", str(at_root / "work")], capsys,
+          r"sg13_lv_nmos: \d+ in the layout .*, \d+ from the synthesis with the clock buffers, "
+          r"hold cells and fill", layout=("--netlist", str(block_netlist), "--cdl", str(cdl)))
 
 
 def test_block_layout_is_not_the_case(at_root, capsys):

@@ -1,8 +1,11 @@
+import os
+
 import pytest
+from liberty.parser import parse_liberty
 
 from octick.block import BlockError
 from octick.block.devices import cdl_instances
-from octick.block.netlist import compare, compare_cdl, read
+from octick.block.netlist import OUTPUT_PINS, compare, compare_cdl, read
 
 from conftest import ROOT
 
@@ -49,6 +52,78 @@ def test_synthesised_clock_pin_on_data_net_is_found(tmp_path):
     synth, final = netlists(tmp_path, "    .CLK(clk),\n    .RESET_B(rst_n),\n    .Q(r)",
                             "    .CLK(d),\n    .RESET_B(rst_n),\n    .Q(r)", synthesised=True)
     assert "u_a/CLK is on clknet_1_0__leaf_clk, synthesised on d" in compare(synth, final)
+
+
+# HOLD CELLS
+HOLD = " sg13g2_dlygate4sd3_1 hold1 (.A(r),\n    .X(net1));\n"
+SECOND = " sg13g2_buf_1 hold2 (.A(net1),\n    .X(net2));\n"
+
+
+def held(tmp_path, *changes):
+    """The case pair with hold1 between u_a/Q and u_b/D, and edits in the final netlist."""
+    final = (CASES / "final.v").read_text()
+    for old, new in ((" wire r;\n", " wire r;\n wire net1;\n"),
+                     (" oc_tspc_dffr_1 u_a", HOLD + " oc_tspc_dffr_1 u_a"),
+                     ("u_b (.D(r)", "u_b (.D(net1)"), *changes):
+        assert old in final, old
+        final = final.replace(old, new, 1)
+    (tmp_path / "synth.v").write_text((CASES / "synth.v").read_text())
+    (tmp_path / "final.v").write_text(final)
+    return read(tmp_path / "synth.v"), read(tmp_path / "final.v")
+
+
+def test_hold_cell_on_data_net_is_accepted(tmp_path):
+    assert compare(*held(tmp_path)) == []
+
+
+def test_chain_of_hold_cells_is_accepted(tmp_path):
+    # a delay cell and a buffer in series, as two passes of the repair leave them
+    assert compare(*held(tmp_path, (HOLD, HOLD + SECOND), ("u_b (.D(net1)", "u_b (.D(net2)"))) == []
+
+
+@pytest.mark.parametrize("changes, found", [
+    ([("sg13g2_dlygate4sd3_1 hold1", "sg13g2_inv_1 hold1")],
+     "hold cell hold1 is a sg13g2_inv_1, not a kit delay cell or buffer"),
+    ([("sg13g2_dlygate4sd3_1 hold1", "sg13g2_dlhq_1 hold1")],
+     "hold cell hold1 is a sg13g2_dlhq_1, not a kit delay cell or buffer"),
+    ([("hold1 (", "delay1 (")], "delay1 (sg13g2_dlygate4sd3_1) is not in the synthesised netlist"),
+    ([("oc_tspc_dffr_1 u_b", "oc_tspc_dff_1 u_b")],
+     "u_b is a oc_tspc_dff_1, synthesised as a oc_tspc_dffr_1"),
+    ([("hold1 (.A(r)", "hold1 (.A(clknet_0_clk)"), ("u_b (.D(net1),\n    .CLK(clknet_0_clk)",
+                                                    "u_b (.D(r),\n    .CLK(net1)")],
+     "hold cell hold1 is on the clock net clknet_0_clk, not a data net"),
+    ([(".X(net1)", ".X(d)")], "hold cell hold1 drives d, a net of the synthesised netlist"),
+    ([(HOLD, HOLD + HOLD.replace("hold1", "hold2"))], "hold cells hold1 and hold2 both drive net1"),
+    ([("hold1 (.A(r)", "hold1 (.A(net9)")],
+     "hold cell hold1 is fed from net9, which the synthesised netlist does not hold"),
+    ([(HOLD, HOLD + SECOND), ("hold1 (.A(r)", "hold1 (.A(net2)")],
+     "hold cells hold1, hold2 form a loop"),
+    ([(HOLD, HOLD + SECOND)], "hold cell hold2 drives net2, which nothing loads"),
+    ([("hold1 (.A(r)", "hold1 (.A(d)")], "u_b/D is on net1, which delays d, synthesised on r"),
+    ([(".Q(r)", ".Q(net1)")], "u_a/Q drives net1, a hold cell's net, where only loads may move"),
+    ([(".X(net1));", ".X(net1),\n    .B(d));")], "hold cell hold1: pins ['A', 'B', 'X'] against"),
+    ([("hold1 (.A(r),\n    .X(net1));", "hold1 (.A(r));")], "hold cell hold1: pins ['A'] against"),
+], ids=["other_kind", "latch", "not_named_hold", "our_cell_swapped", "on_clock_tree",
+        "drives_synthesised_net", "two_drivers", "fed_from_nowhere", "loop", "drives_nothing",
+        "delays_another_net", "driver_moved", "extra_pin", "missing_pin"])
+def test_hold_change_is_found(tmp_path, changes, found):
+    faults = compare(*held(tmp_path, *changes))
+    assert any(found in fault for fault in faults), faults
+
+
+def test_output_pins_are_the_liberty_outputs():
+    # the kit's and our Liberty name every output with one of OUTPUT_PINS and no input so
+    libs = [os.path.join(os.environ["FLOW_HOME"], "platforms/ihp-sg13g2/lib",
+                         "sg13g2_stdcell_typ_1p20V_25C.lib"),
+            ROOT / "lib/oc_central_typ_1p20V_25C.lib"]
+    outputs, others = set(), set()
+    for path in libs:
+        for cell in parse_liberty(open(path).read()).get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                name = str(pin.args[0]).strip('"')
+                (outputs if str(pin["direction"]).strip('"') == "output" else others).add(name)
+    assert outputs == OUTPUT_PINS
+    assert not others & OUTPUT_PINS
 
 
 # UNREADABLE INPUT
@@ -109,13 +184,13 @@ def test_unreadable_cdl_fails(tmp_path, old, new, message):
 
 
 # THE BUILT BLOCK
-def test_final_netlist_is_the_synthesised_one_with_its_clock_tree():
+def test_final_netlist_is_the_synthesised_one_with_its_clock_tree_and_hold_cells():
     # make block writes both; a missing file fails here
     synth = read(ROOT / "build/block/1_synth.v")
     final = read(ROOT / "build/block/6_final.v")
     assert compare(synth, final) == []
     added = sorted(set(final.instances) - set(synth.instances))
-    assert added and all(name.startswith(("clkbuf_", "clkload")) for name in added)
+    assert added and all(name.startswith(("clkbuf_", "clkload", "hold")) for name in added)
 
 
 def test_block_cdl_is_the_final_netlist_with_fill():

@@ -27,7 +27,7 @@ export PLACE_DENSITY = 0.60
 # NETLIST KEPT AS SYNTHESISED
 # Every instance and every net but the clock and the supplies is marked dont_touch before
 # the floorplan, so that no step resizes, unbuffers or buffers. Clock-tree synthesis still
-# buffers clk.
+# buffers clk, and the hold repair below buffers short hold paths.
 export PRE_FLOORPLAN_TCL = $(OCTICK)/block/flow/keep_netlist.tcl
 export PRE_CTS_TCL = $(OCTICK)/block/flow/release_clock_sinks.tcl
 export DONT_BUFFER_PORTS = 1
@@ -36,5 +36,15 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 export GPL_TIMING_DRIVEN = 0
+
+# HOLD REPAIR
+# Every step times all three corners. repair_hold.tcl buffers each hold check short of
+# HOLD_SLACK_MARGIN after global routing. The 20 ps margin covers a faster characterisation
+# run, which may move our Liberty by up to 5 % or 2 ps (about 6 ps on the release
+# synchroniser at ff), and the placement estimate that the repair times with against
+# OpenRCX's extraction.
+export CORNERS = typ slow fast
+export HOLD_SLACK_MARGIN = 0.020
+export POST_GLOBAL_ROUTE_TCL = $(OCTICK)/block/flow/repair_hold.tcl
 
 export OR_SEED = 1

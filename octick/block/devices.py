@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BlockError
-from .netlist import CLOCK_NAME, FILL_MASTER
+from .netlist import CLOCK_NAME, FILL_MASTER, HOLD_MASTER, HOLD_NAME
 
 KIT_CDL_NAME = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 CELLS = Path("cells")
@@ -239,13 +239,16 @@ def instance_name(use):
 
 
 def split_block(circuit, name):
-    """The synthesised cells of the block's CDL by master, and the instances the flow added."""
+    """The synthesised cells of the block's CDL by master, and the instances the flow added:
+    clock buffers, hold cells and fill."""
     if circuit.devices:
         raise BlockError(f"{name}: {circuit.name} holds devices of its own "
                          f"({', '.join(sorted(circuit.devices))}), not only cell instances")
     kept, added = Counter(), []
     for use in circuit.uses:
-        if CLOCK_NAME.match(instance_name(use)) or FILL_MASTER.match(use.master):
+        name = instance_name(use)
+        if (CLOCK_NAME.match(name) or FILL_MASTER.match(use.master)
+                or HOLD_NAME.match(name) and HOLD_MASTER.match(use.master)):
             added.append(use)
         else:
             kept[use.master] += use.count
@@ -270,7 +273,7 @@ def compare(top, synthesis, netlist, cdl, library):
     synthesis = Counter({cell: count for cell, count in synthesis.items() if count})
     if cell := first_difference(synthesis, kept):
         raise BlockError(f"{cell}: {synthesis[cell]} in the synthesis, {kept[cell]} in {cdl} "
-                         f"less its clock buffers and fill")
+                         f"less its clock buffers, hold cells and fill")
 
     expected = Counter()
     for cell, count in synthesis.items():
@@ -288,8 +291,8 @@ def compare(top, synthesis, netlist, cdl, library):
     layout = devices(circuits[top], circuits, library, str(netlist))
     if model := first_difference(layout, expected):
         raise BlockError(f"{model}: {layout[model]} in the layout ({netlist}), {expected[model]} "
-                         f"from the synthesis with the clock buffers and fill of {cdl}; "
-                         f"{sum(layout.values())} devices against {sum(expected.values())}")
+                         f"from the synthesis with the clock buffers, hold cells and fill of "
+                         f"{cdl}; {sum(layout.values())} devices against {sum(expected.values())}")
     return Devices(layout=layout, synthesis=expected)
 
 

@@ -11,6 +11,14 @@ CLOCK_MASTER = re.compile(r"^sg13g2_buf_\d+$")
 BUFFER_IN, BUFFER_OUT = "A", "X"
 FILL_MASTER = re.compile(r"^sg13g2_(fill|decap)_\d+$")
 
+# repair_timing -hold names its cells hold1, hold2 and so on, and may use only the kit's
+# delay cells and buffers. It moves the short loads of a data net onto the cell's output
+# and leaves the driver, so a pin that moved must be an input. The kit and our cells name
+# their outputs as below (tests/test_block_netlist.py holds this to the Liberty).
+HOLD_NAME = re.compile(r"^hold\d+$")
+HOLD_MASTER = re.compile(r"^sg13g2_(dlygate\w+|buf_\d+)$")
+OUTPUT_PINS = {"GCLK", "L_HI", "L_LO", "Q", "Q_N", "X", "Y", "Z"}
+
 MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\);(.*?)\bendmodule\b", re.S)
 DECLARATION = re.compile(r"^(input|output|inout|wire)\s+(?:\[\d+:\d+\]\s*)?[\w\s,\\\[\]]+$")
 INSTANCE = re.compile(r"^(\w+)\s+(\\?\S+)\s*\((.*)\)$", re.S)
@@ -80,18 +88,74 @@ def clock_tree(final, clock):
     return nets, strays
 
 
+def nets_of(netlist):
+    return set(netlist.ports) | {net for _, pins in netlist.instances.values()
+                                 for net in pins.values()}
+
+
+def hold_chains(synthesised, final, tree):
+    """The nets that the hold cells of the final netlist drive, each with the synthesised
+    data net that it delays, and the hold cells that are not such a chain."""
+    cells = {name: pins for name, (master, pins) in final.instances.items()
+             if name not in synthesised.instances and HOLD_NAME.match(name)}
+    known = nets_of(synthesised)
+    faults, driven = [], {}
+    for name, pins in sorted(cells.items()):
+        master = final.instances[name][0]
+        if not HOLD_MASTER.match(master):
+            faults.append(f"hold cell {name} is a {master}, not a kit delay cell or buffer")
+        elif set(pins) != {BUFFER_IN, BUFFER_OUT}:
+            faults.append(f"hold cell {name}: pins {sorted(pins)} against "
+                          f"{sorted([BUFFER_IN, BUFFER_OUT])}")
+        elif pins[BUFFER_OUT] in known | tree:
+            faults.append(f"hold cell {name} drives {pins[BUFFER_OUT]}, a net of the "
+                          "synthesised netlist or the clock tree")
+        elif pins[BUFFER_OUT] in driven:
+            faults.append(f"hold cells {driven[pins[BUFFER_OUT]]} and {name} both drive "
+                          f"{pins[BUFFER_OUT]}")
+        else:
+            driven[pins[BUFFER_OUT]] = name
+
+    roots = {}
+    for net, name in sorted(driven.items()):
+        chain, source = [name], cells[name][BUFFER_IN]
+        while source in driven and driven[source] not in chain:
+            chain.append(driven[source])
+            source = cells[driven[source]][BUFFER_IN]
+        if source in driven:
+            loop = f"hold cells {', '.join(sorted(chain))} form a loop"
+            if loop not in faults:
+                faults.append(loop)
+        elif source in tree:
+            faults.append(f"hold cell {chain[-1]} is on the clock net {source}, not a data net")
+        elif source not in known:
+            faults.append(f"hold cell {chain[-1]} is fed from {source}, which the synthesised "
+                          "netlist does not hold")
+        else:
+            roots[net] = source
+
+    loaded = {net for name, (_, pins) in final.instances.items() for pin, net in pins.items()
+              if name not in cells or pin != BUFFER_OUT}
+    faults += [f"hold cell {name} drives {net}, which nothing loads"
+               for net, name in sorted(driven.items()) if net not in loaded]
+    return roots, faults
+
+
 def compare(synthesised, final, clock="clk"):
     """Differences between the final netlist and the synthesised one, where the final one
-    may add only clock buffers, and move only clock pins onto the nets they drive."""
+    may add only clock buffers and hold cells, move clock pins onto the nets the clock
+    tree drives, and move data loads onto the nets that hold cells drive from theirs."""
     faults = []
     if synthesised.ports != final.ports:
         faults.append(f"ports differ: {synthesised.ports} against {final.ports}")
     tree, strays = clock_tree(final, clock)
     faults += [f"clock buffer {name} is not fed from {clock} through the clock tree"
                for name in strays]
+    held, hold_faults = hold_chains(synthesised, final, tree)
+    faults += hold_faults
 
     for name, (master, pins) in sorted(final.instances.items()):
-        if name in synthesised.instances:
+        if name in synthesised.instances or HOLD_NAME.match(name):
             continue
         if not CLOCK_NAME.match(name):
             faults.append(f"{name} ({master}) is not in the synthesised netlist")
@@ -113,8 +177,16 @@ def compare(synthesised, final, clock="clk"):
             if net == clock:
                 if now not in tree:
                     faults.append(f"{name}/{pin} is on {now}, which the clock tree does not drive")
-            elif now != net:
+            elif now == net:
+                continue
+            elif now not in held:
                 faults.append(f"{name}/{pin} is on {now}, synthesised on {net}")
+            elif held[now] != net:
+                faults.append(f"{name}/{pin} is on {now}, which delays {held[now]}, "
+                              f"synthesised on {net}")
+            elif pin in OUTPUT_PINS:
+                faults.append(f"{name}/{pin} drives {now}, a hold cell's net, where only loads "
+                              "may move")
     return faults
 
 

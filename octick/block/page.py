@@ -273,8 +273,8 @@ def area_lines(areas, folder, row, ratio):
         count = sum(n for n, _ in stat.cells.values())
         lines.append(f"| {title} | {count} | {stat.area:.2f} |")
     lines += ["", f"The ratio is {areas.ratio:.4f}, judged by the rows above. Each synthesis "
-                  f"holds these instances, before the flow adds the clock tree and fill "
-                  f"(docs/block/flow.md).", "",
+                  f"holds these instances, before the flow adds the clock tree, hold cells and "
+                  f"fill (docs/block/flow.md).", "",
               "| cell | ours | kit only |", "|---|---|---|"]
     for cell in sorted(set(areas.ours.cells) | set(areas.kit.cells)):
         counts = [str(stat.cells[cell][0]) if cell in stat.cells else "-"

@@ -112,19 +112,23 @@ of the inverted copies.
 `make block` places and routes the block with OpenROAD-flow-scripts on the ihp-sg13g2
 platform (`block/flow/`), with the committed LEF and Liberty of our cells. It marks every
 instance and net but the clock and the supplies dont_touch before the floorplan, buffers no
-port and repairs nothing after clock-tree synthesis, so the routed netlist is the
-synthesised one plus the clock tree and the platform's fill. The platform's power grid
-wants a core of about 54 um, so the block has its own (Metal4 and Metal5 ring, Metal4
-straps). The CDL for LVS is written from the final database with `write_cdl`. The page
-`docs/block/flow.md` gives the core size, the instances and the slack at each corner.
+port and repairs nothing but hold. After global routing, `block/flow/repair_hold.tcl` frees
+each net that ends on a hold check short of 20 ps at any of the three corners, with the
+instance of that check, and `repair_timing -hold` puts kit buffers on it (a kit delay cell
+would take 0.6 ns of the release synchroniser's settling time at ss). The routed netlist is
+therefore the synthesised one plus the clock tree, the hold cells and the platform's fill.
+The platform's power grid wants a core of about 54 um, so the block has its own (Metal4 and
+Metal5 ring, Metal4 straps). The CDL for LVS is written from the final database with
+`write_cdl`. The page `docs/block/flow.md` gives the core size, the instances and the slack
+at each corner.
 
 `signoff/syncgen.toml` judges the routed GDS against that CDL (drc, lvs, pex), the block's
 area and its bench on the extracted layout. `python3 -m octick.block area` synthesises the
 RTL twice with Yosys onto the typical Liberty, once with our cells and once with
 `block/kit_equivalents.v`, where each of our cells is a module of kit cells of the same
-function. It also counts the devices of the extracted layout against those of our
-synthesis plus the clock tree and fill, so the figure belongs to the routed block. It gives
-542.5 um2 against 771.1 um2, a ratio of 0.704 (limit 0.80, stretch 0.60).
+function. It also counts the devices of the extracted layout against those of our synthesis
+plus the clock tree, hold cells and fill, so the figure belongs to the routed block. It
+gives 542.5 um2 against 771.1 um2, a ratio of 0.704 (limit 0.80, stretch 0.60).
 
 The bench `syncgen` (`benches/syncgen.sp`, judged by `benches/syncgen.py`) drives the
 extracted block at 400 MHz through kit inverters, loads every output with a sg13g2_inv_4 and

@@ -2,14 +2,14 @@
 
 # oc_syncgen after place and route
 
-These are the figures of `make block`, which places and routes `block/rtl/oc_syncgen.v` with OpenROAD-flow-scripts on the ihp-sg13g2 platform (OR_SEED 1), using the committed LEF and Liberty of our cells and the flow settings in `block/flow/`. The netlist is kept as synthesised, so only clock-tree buffers and fill are added.
+These are the figures of `make block`, which places and routes `block/rtl/oc_syncgen.v` with OpenROAD-flow-scripts on the ihp-sg13g2 platform (OR_SEED 1), using the committed LEF and Liberty of our cells and the flow settings in `block/flow/`. The netlist is kept as synthesised, so only clock-tree buffers, hold cells and fill are added. After global routing, `block/flow/repair_hold.tcl` puts kit buffers on each path whose hold slack at any corner is short of 20 ps.
 
 | figure | value |
 |---|---|
 | die | 42.72 x 42.72 um |
 | core | 34.08 x 30.24 um, 1030.6 um2 |
-| cell area, fill left out | 571.5 um2 |
-| utilisation | 55.5 % |
+| cell area, fill left out | 578.8 um2 |
+| utilisation | 56.2 % |
 
 ## Instances
 
@@ -26,9 +26,10 @@ These are the figures of `make block`, which places and routes `block/rtl/oc_syn
 | sg13g2_tiehi | kit | 1 | 7.26 |
 | sg13g2_xor2_1 | kit | 1 | 14.52 |
 | sg13g2_buf_1 | clock tree | 4 | 29.03 |
-| sg13g2_decap_4 | fill | 3 | 21.77 |
-| sg13g2_decap_8 | fill | 32 | 406.43 |
-| sg13g2_fill_1 | fill | 9 | 16.33 |
+| sg13g2_buf_1 | hold repair | 1 | 7.26 |
+| sg13g2_decap_4 | fill | 4 | 29.03 |
+| sg13g2_decap_8 | fill | 31 | 393.72 |
+| sg13g2_fill_1 | fill | 8 | 14.52 |
 | sg13g2_fill_2 | fill | 4 | 14.52 |
 
 ## Timing
@@ -37,6 +38,6 @@ OpenSTA reads the final database with the kit's Liberty and ours at each corner,
 
 | corner | setup slack (ns) | worst setup path | hold slack (ns) | worst hold path |
 |---|---|---|---|---|
-| typ_1p20V_25C | 2.002 | u_c0/Q->u_o2/D | 0.016 | u_rst0/Q->u_rst1/D |
-| slow_1p08V_125C | 1.710 | u_c0/Q->u_o2/D | 0.055 | u_rst0/Q->u_rst1/D |
-| fast_1p32V_m40C | 2.169 | u_c0/Q->u_o2/D | -0.004 | u_rst0/Q->u_rst1/D |
+| typ_1p20V_25C | 2.002 | u_c0/Q->u_o2/D | 0.081 | u_rst0/Q->u_rst1/D |
+| slow_1p08V_125C | 1.710 | u_c0/Q->u_o2/D | 0.159 | u_rst0/Q->u_rst1/D |
+| fast_1p32V_m40C | 2.169 | u_c0/Q->u_o2/D | 0.034 | u_rst1/Q->u_o0/RESET_B |
