@@ -469,7 +469,7 @@ def test_buffer_not_named_as_clock_tree(library, tmp_path):
 # sg13g2_dlygate4sd3_1 is 4 nmos and 4 pmos in the kit's CDL.
 HOLD_CDL = "Xhold1 c1 c1_late VDD VSS sg13g2_dlygate4sd3_1\n"
 HOLD_LAYOUT = "".join(
-    f"Xh{i}{kind[0]} xhold1_n{i} xhold1_n{i - 1} {rail} {rail} sg13_lv_{kind} w=0.42u l=0.5u "
+    f"Xh{i}{kind[0]} xhold1_n{i + 1} xhold1_n{i} {rail} {rail} sg13_lv_{kind} w=0.42u l=0.5u "
     f"pre_layout=0\n" for i in range(4) for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")))
 FILL_LINE = "X5 VSS VDD VSS VSS sg13_lv_nmos"
 

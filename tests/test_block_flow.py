@@ -46,8 +46,8 @@ def corner(name, text=CASE):
 
 
 def test_page_sums_cells_by_hand():
-    text = page([corner("typ"), corner("fast", edited("hold_slack_ns 0.0159", "hold_slack_ns -0.0040"))],
-                0.02)
+    text = page([corner("typ"),
+                 corner("fast", edited("hold_slack_ns 0.0159", "hold_slack_ns -0.0040"))], 0.02)
     # div2 + inv + clock buffer, fill left out, over 34.08 x 30.24 um
     placed = 18.1440 + 5.4432 + 7.2576
     assert f"| cell area, fill left out | {placed:.1f} um2 |" in text
