@@ -500,29 +500,18 @@ def test_hold_cell_missing_from_the_cdl(library, tmp_path):
         compare(library, netlist=netlist)
 
 
-def test_hold_name_on_another_kind(library, tmp_path):
-    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("sg13g2_dlygate4sd3_1", "sg13g2_inv_1"))
-    with pytest.raises(BlockError, match=r"sg13g2_inv_1: 1 in the synthesis, 2 in .* less its "
-                                         r"clock buffers, hold cells and fill"):
-        compare(library, netlist=netlist, cdl=cdl)
-
-
-def test_delay_cell_not_named_as_hold(library, tmp_path):
-    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("Xhold1", "X_07_"))
-    with pytest.raises(BlockError, match="sg13g2_dlygate4sd3_1: 0 in the synthesis, 1 in "):
-        compare(library, netlist=netlist, cdl=cdl)
-
-
-def test_hold_cell_without_cdl(library, tmp_path):
-    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("dlygate4sd3_1", "dlygate4sd9_1"))
-    with pytest.raises(BlockError, match=r"sg13g2_dlygate4sd9_1, the master of hold1 in .*, is "
-                                         r"neither in the kit's CDL"):
-        compare(library, netlist=netlist, cdl=cdl)
-
-
-def test_hold_cell_garbled(library, tmp_path):
-    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace("\n", " m=x\n"))
-    with pytest.raises(BlockError, match="m=x is not a whole number"):
+@pytest.mark.parametrize("old, new, message", [
+    ("sg13g2_dlygate4sd3_1", "sg13g2_inv_1",
+     r"sg13g2_inv_1: 1 in the synthesis, 2 in .* less its clock buffers, hold cells and fill"),
+    ("Xhold1", "X_07_", "sg13g2_dlygate4sd3_1: 0 in the synthesis, 1 in "),
+    ("dlygate4sd3_1", "dlygate4sd9_1",
+     r"sg13g2_dlygate4sd9_1, the master of hold1 in .*, is neither in the kit's CDL"),
+    ("\n", " m=x\n", "m=x is not a whole number"),
+], ids=["hold_name_on_another_kind", "delay_cell_not_named_as_hold", "master_without_cdl",
+        "garbled"])
+def test_hold_cell_refused(library, tmp_path, old, new, message):
+    cdl, netlist = with_hold(tmp_path, HOLD_CDL.replace(old, new))
+    with pytest.raises(BlockError, match=message):
         compare(library, netlist=netlist, cdl=cdl)
 
 
