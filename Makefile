@@ -249,7 +249,7 @@ steps:
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  test -f build/log/signoff-$$config.log || continue; \
 	  grep -E '^(PASS|OPEN|FAIL|N/A) +[a-z]+ .*, [0-9]+ s$$' build/log/signoff-$$config.log \
-	    | awk -v config=$$config '{ printf "  signoff %s %-10s %6d\n", config, $$2, $$(NF - 1) }'; \
+	    | awk -v config=$$config '{ printf "  %-22s %6d\n", "signoff " config " " $$2, $$(NF - 1) }'; \
 	done
 
 clean:
