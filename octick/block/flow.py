@@ -84,9 +84,12 @@ def place_and_route(synth_only=False, built=BUILT, log=FLOW_LOG):
                f"WORK_HOME={WORK.resolve()}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
     if synth_only:
         command.append("synth")
+    # The flow's Makefile must run its steps in order, so a `make -j` above it passes on no
+    # job slots.
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as f:
         done = subprocess.run(command, cwd=WORK, stdout=f, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+                              stdin=subprocess.DEVNULL, env=env)
     if done.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise BlockError(f"the flow failed (exit {done.returncode}); see {log}:\n{tail}")
