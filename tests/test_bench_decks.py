@@ -349,18 +349,28 @@ def test_reset_checkpoints(tmp_path, low, high, errors_low, errors_high):
 
 
 # DIV2_FMAX
-# An ideal divider (XSPICE toggle flip-flop) whose Q ramps in 0.35 ns reaches its rails up
-# to 1 / 0.35 ns = 2.86 GHz: it divides at 2.4 GHz, and at 3.2 GHz its Q peaks at 1.068 V,
-# just under 90 % of VDD. A Q that follows the clock makes 8 rises in the window, not 4.
-FMAX_ROWS = {"ghz": "div2_fmax", "ok5": "standin_fmax_ok5", "rises5": "standin_fmax_rises5"}
+# The deck clocks one divider through the list in bursts of 12 cycles, 0.2 ns apart. The
+# ideal divider below (XSPICE toggle flip-flop) starts Q's ramp 50 ps after CLK. At 3.2 GHz
+# its Q peaks at 1.099 V with a 0.35 ns ramp and at 1.068 V with a 0.36 ns ramp, either side
+# of 90 % of VDD (1.08 V). A Q that follows the clock makes 8 rises in the window, not 4.
+FMAX_ROWS = {"ghz": "div2_fmax", "ok5": "standin_fmax_ok5", "rises5": "standin_fmax_rises5",
+             "qmax5": "standin_fmax_qmax5", "ok4": "standin_fmax_ok4",
+             "rises4": "standin_fmax_rises4", "ok8": "standin_fmax_ok8"}
+PERIODS_NS = [1 / 1.2, 1 / 1.6, 1 / 2.0, 1 / 2.4, 1 / 3.2, 1 / 4.0, 1 / 4.8, 1 / 5.6]
+
+
+def burst(k):
+    """Start and end (ns) of the burst of clock k, counted from 1."""
+    start = 0.2 + sum(12 * per + 0.2 for per in PERIODS_NS[:k - 1])
+    return start, start + 12 * PERIODS_NS[k - 1]
 IDEAL_DIVIDER = """.subckt oc_tspc_div2_1 CLK Q VDD VSS
 AIN [CLK] [dclk] adc
 AT one dclk null null dq dqn tff
 ADAC [dq] [Q] dac
 AONE one high
 .model high d_pullup
-.model adc adc_bridge(in_low=0.599 in_high=0.601)
-.model tff d_tff(clk_delay=50p)
+.model adc adc_bridge(in_low=0.599 in_high=0.601 rise_delay=1p fall_delay=1p)
+.model tff d_tff(clk_delay=50p rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high=1.2 t_rise={ramp} t_fall={ramp})
 .ends"""
 FOLLOWER = """.subckt oc_tspc_div2_1 CLK Q VDD VSS
@@ -369,16 +379,32 @@ EQ Q VSS CLK VSS 1
 
 
 @ngspice
-def test_fmax_stops_where_q_no_longer_swings(tmp_path):
-    got = simulate("div2_fmax", IDEAL_DIVIDER.format(ramp="0.35n"), tmp_path, list(FMAX_ROWS),
+@pytest.mark.parametrize("ramp, ghz, qmax5", [("0.35n", 3.2, 1.099), ("0.36n", 2.4, 1.068)],
+                         ids=["peak_over_90_percent", "peak_under_90_percent"])
+def test_fmax_stops_where_q_no_longer_swings(tmp_path, ramp, ghz, qmax5):
+    got = simulate("div2_fmax", IDEAL_DIVIDER.format(ramp=ramp), tmp_path, list(FMAX_ROWS),
                    rows=FMAX_ROWS)
-    assert got == {"ghz": 2.4, "ok5": 0, "rises5": 3}
+    assert got.pop("qmax5") == pytest.approx(qmax5, abs=2e-3)
+    assert got == {"ghz": ghz, "ok4": 1, "rises4": 4, "ok5": int(ghz > 2.4), "rises5": 4, "ok8": 0}
 
 
 @ngspice
 def test_fmax_of_a_q_that_follows_the_clock(tmp_path):
     got = simulate("div2_fmax", FOLLOWER, tmp_path, list(FMAX_ROWS), misses=True, rows=FMAX_ROWS)
-    assert got == {"ghz": 0, "ok5": 0, "rises5": 8}
+    got.pop("qmax5")
+    assert got == {"ghz": 0, "ok4": 0, "rises4": 8, "ok5": 0, "rises5": 8, "ok8": 0}
+
+
+@ngspice
+def test_fmax_stops_at_the_first_failing_clock(tmp_path):
+    # Q follows the clock in the 2.4 GHz burst only and switches over between windows.
+    start, end = burst(4)
+    standin = IDEAL_DIVIDER.format(ramp="20p").replace("ADAC [dq] [Q] dac", "ADAC [dq] [qd] dac")
+    standin = standin.replace(".ends", f"BQ Q VSS V = (time > {start - 0.1:.4f}n && time < "
+                                       f"{end + 0.1:.4f}n) ? v(CLK) : v(qd)\n.ends")
+    got = simulate("div2_fmax", standin, tmp_path, list(FMAX_ROWS), rows=FMAX_ROWS)
+    got.pop("qmax5")
+    assert got == {"ghz": 2.0, "ok4": 0, "rises4": 8, "ok5": 1, "rises5": 4, "ok8": 1}
 
 
 # ENERGY_400

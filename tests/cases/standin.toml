@@ -159,6 +159,34 @@ unit = "count"
 cell = "oc_tspc_div2_1"
 
 [[spec]]
+name = "standin_fmax_ok4"
+figure = "div2_fmax.ok4"
+min = -10
+unit = "flag"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_fmax_rises4"
+figure = "div2_fmax.rises4"
+min = -10
+unit = "count"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_fmax_qmax5"
+figure = "div2_fmax.qmax5"
+min = -10
+unit = "V"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_fmax_ok8"
+figure = "div2_fmax.ok8"
+min = -10
+unit = "flag"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
 name = "standin_energy_dff"
 figure = "energy_400.dff_fj"
 min = -1000
