@@ -1,8 +1,8 @@
 div2_400: oc_tspc_div2_1 at 400 MHz, wrong output edges in 32 clock cycles
 .param vdd=1.2
 .param per=2.5n t0=0.5n tedge=50p
-* 32 cycles after 6 to settle
-.param ws=14.8750n we=94.8750n
+* 32 cycles after 2 to settle
+.param ws=4.8750n we=84.8750n
 
 * Clock, divider and load
 VDD vdd 0 {vdd}
@@ -74,7 +74,7 @@ AZDAC [z0 z1 z2 z3 z4 z5] [vz0 vz1 vz2 vz3 vz4 vz5] dac01
 BZSUM nsilent 0 V = v(vz0) + 2*v(vz1) + 4*v(vz2) + 8*v(vz3) + 16*v(vz4) + 32*v(vz5)
 
 * 10 ps TMAX throughout
-.tran 1p 96.1250n 0 10p
+.tran 1p 86.1250n 0 10p
 
 * Counts after the last ripple
 .meas tran crossings FIND v(ncross) AT={we+0.5n}

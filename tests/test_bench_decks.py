@@ -101,7 +101,7 @@ def test_sim_failure_raises_with_output(tmp_path, monkeypatch, code, misses, mes
 
 # DIV2_400
 # Q toggles 0.1 ns after each rising CLK at the inverter's output (0.55 ns + k * 2.5 ns,
-# k = 0 to 38). The judged window holds toggles 6 to 37, 16 rising and 16 falling edges.
+# k = 0 to 34). The judged window holds toggles 2 to 33, 16 rising and 16 falling edges.
 PER, T0, RAMP = 2.5, 0.65, 0.02  # ns
 
 DIV2_PORTS = ".subckt oc_tspc_div2_1 CLK Q VDD VSS\nVQ Q VSS PWL({})\n.ends"
@@ -126,7 +126,7 @@ def rising(k):
     return T0 + PER * k
 
 
-PERFECT = [rising(k) for k in range(39)]
+PERFECT = [rising(k) for k in range(35)]
 
 
 @ngspice
@@ -139,7 +139,7 @@ PERFECT = [rising(k) for k in range(39)]
     # extra toggle on a falling CLK
     (sorted(PERFECT + [rising(20) + PER / 2]), (), (33, 0, 1)),
     # toggle on every CLK edge
-    ([T0 + PER / 2 * j for j in range(77)], (), (64, 0, 32)),
+    ([T0 + PER / 2 * j for j in range(69)], (), (64, 0, 32)),
     # The missing toggle 12 and the extra one after toggle 28 leave 16 rising and 16
     # falling edges, which a count of the balance of edges would not see.
     (sorted([t for k, t in enumerate(PERFECT) if k != 12] + [rising(28) + PER / 2]), (),
@@ -157,7 +157,7 @@ def test_div2_chatter_past_256_edges(tmp_path):
     # crossing comes 74 ps in, before counting starts at the first clear (100 ps), so 543
     # are counted. 8-bit counters would have wrapped.
     standin = (".subckt oc_tspc_div2_1 CLK Q VDD VSS\n"
-               "BQ Q VSS V = 0.6 + 0.6*cos(2*pi*3.4g*(time-14.875n))\n.ends")
+               "BQ Q VSS V = 0.6 + 0.6*cos(2*pi*3.4g*(time-4.875n))\n.ends")
     got = simulate("div2_400", standin, tmp_path, DIV2, misses=True)
     assert got == {"crossings": 543, "silent": 0, "errors": 511}
 
