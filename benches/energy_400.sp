@@ -1,7 +1,7 @@
 energy_400: energy per 2.5 ns cycle at 400 MHz of each central cell, drawn from its own supply
 .param vdd=1.2 per=2.5n t0=0.5n tedge=50p
-* 4 cycles to settle, then 8 measured
-.param ws={t0+4*per} we={t0+12*per}
+* 4 cycles to settle, then one period of the shrinker's input
+.param ws={t0+4*per} we={t0+8*per}
 
 * Drivers and loads on VDD, each cell on a supply of its own
 VDD vdd 0 {vdd}
@@ -31,13 +31,13 @@ XLP lp y vdd 0 sg13g2_inv_1
 * 10 ps TMAX throughout
 .tran 1p {we+0.1n} 0 10p
 
-* Charge from each supply over the 8 cycles, and energy per cycle in fJ
+* Charge from each supply over the 4 cycles, and energy per cycle in fJ
 .meas tran charge_dff INTEG i(vddf) from={ws} to={we}
 .meas tran charge_dffr INTEG i(vddr) from={ws} to={we}
 .meas tran charge_div2 INTEG i(vddd) from={ws} to={we}
 .meas tran charge_pshrink INTEG i(vddp) from={ws} to={we}
-.meas tran dff_fj param='-vdd*charge_dff/8/1f'
-.meas tran dffr_fj param='-vdd*charge_dffr/8/1f'
-.meas tran div2_fj param='-vdd*charge_div2/8/1f'
-.meas tran pshrink_fj param='-vdd*charge_pshrink/8/1f'
+.meas tran dff_fj param='-vdd*charge_dff/4/1f'
+.meas tran dffr_fj param='-vdd*charge_dffr/4/1f'
+.meas tran div2_fj param='-vdd*charge_div2/4/1f'
+.meas tran pshrink_fj param='-vdd*charge_pshrink/4/1f'
 .end

@@ -29,15 +29,15 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 | pulse width T_pw | pshrink_tpw | ns | 1.18 | 1.32 | 1.134 |
 | lead of Y's rising edge over A's | pshrink_lead | ns | 0.1114 | 0.1794 | 0.07218 |
 | missing or extra pulses | pshrink_count | missing or extra pulses in 8 input pulses of 2.5 ns every 10 ns | 0 | 0 | 0 |
-| energy per cycle at 400 MHz | energy_pshrink_400 | fJ per 2.5 ns, input 2.5 ns high every 10 ns | 49.33 | 34.81 | 76.09 |
+| energy per cycle at 400 MHz | energy_pshrink_400 | fJ per 2.5 ns, input 2.5 ns high every 10 ns | 49.33 | 34.82 | 76.1 |
 
-Pulse width T_pw at -40, 25 and 125 C (ns), row pshrink_tpw_temps, at each corner's process, supply and models and at the temperatures given.
+Pulse width T_pw at -40 and 125 C (ns), row pshrink_tpw_temperature, at each corner's process, supply and models and at the temperatures given.
 
-| corner | -40 C | 25 C | 125 C |
-|---|---|---|---|
-| typ_1p20V_25C | 1.153 | 1.18 | 1.269 |
-| slow_1p08V_125C | 1.385 | 1.332 | 1.32 |
-| fast_1p32V_m40C | 1.134 | 1.181 | 1.28 |
+| corner | -40 C | 125 C |
+|---|---|---|
+| typ_1p20V_25C | 1.153 | 1.269 |
+| slow_1p08V_125C | 1.385 | 1.32 |
+| fast_1p32V_m40C | 1.134 | 1.28 |
 
 Pulse width T_pw over mismatch (ns), row pshrink_tpw_mismatch, over the mismatch samples.
 

@@ -46,7 +46,7 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
-| energy per cycle at 400 MHz | energy_dff_400 | fJ per cycle, D toggling every cycle | 9.439 | 7.655 | 11.58 |
+| energy per cycle at 400 MHz | energy_dff_400 | fJ per cycle, D toggling every cycle | 9.443 | 7.658 | 11.59 |
 | held Q, largest excursion | dff_hold_glitch | V, largest excursion of Q from its rail | 0.01604 | 0.01338 | 0.02102 |
 
 Lowest working frequency (MHz), row dff_fmin, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.

@@ -52,7 +52,7 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
-| energy per cycle at 400 MHz | energy_dffr_400 | fJ per cycle, D toggling every cycle | 9.925 | 8.03 | 12.16 |
+| energy per cycle at 400 MHz | energy_dffr_400 | fJ per cycle, D toggling every cycle | 9.929 | 8.033 | 12.17 |
 | held Q, largest excursion | dffr_hold_glitch | V, largest excursion of Q from its rail | 0.0155 | 0.01288 | 0.01985 |
 
 Lowest working frequency (MHz), row dffr_fmin, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.

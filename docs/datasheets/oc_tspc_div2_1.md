@@ -41,7 +41,7 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
 | highest dividing frequency | div2_fmax | GHz | 4.8 | 2.4 | 5.6 |
-| energy per cycle at 400 MHz | energy_div2_400 | fJ per cycle, dividing | 10.25 | 8.326 | 12.48 |
+| energy per cycle at 400 MHz | energy_div2_400 | fJ per cycle, dividing | 10.25 | 8.329 | 12.48 |
 | wrong edges at 400 MHz | div2_toggle_400 | wrong output edges in 32 reference cycles | 0 | 0 | 0 |
 
 Lowest working frequency (MHz), row div2_fmin, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.
