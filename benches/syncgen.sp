@@ -37,13 +37,15 @@ XL2N l2n s2n vddx 0 sg13g2_inv_4
 XL3N l3n s3n vddx 0 sg13g2_inv_4
 
 * RUN
-* 24 reference cycles, 10 ps TMAX throughout. benches/syncgen.py judges the waveforms
-* that wrdata writes beside the deck. The analysis runs from the control block, because
-* wrdata needs its vectors and batch mode would otherwise run it twice.
+* 22 reference cycles leave 19 after the release. The first pulse may come up to 4 rising
+* edges after it, so at least 16 cycles are judged. TMAX is 20 ps, which keeps T_pw, spacing
+* and skew within 1 ps of a 10 ps run at each corner in half the time. benches/syncgen.py
+* judges the waveforms that wrdata writes beside the deck. The analysis runs from the
+* control block, because wrdata needs its vectors and batch mode would otherwise run it twice.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 61.5n 0 10p
+tran 10p 56.5n 0 20p
 wrdata syncgen.dat v(vdd) v(clk) v(rst_n) v(xdut.c0) v(xdut.c1) v(s0) v(s1) v(s2) v(s3) v(s0n) v(s1n) v(s2n) v(s3n) i(vdd)
 .endc
 .end

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 
 import pytest
 
@@ -238,6 +239,31 @@ def test_first_pulse_deadline(first, late):
     # edge after it, the last one allowed
     verdict = judged(Case(first=first).text())
     assert any("comes later than" in e for e in verdict.errors) == late
+
+
+# DECK LENGTH
+def deck_cycles_after_release():
+    """Whole reference cycles that benches/syncgen.sp runs after the release."""
+    deck = (ROOT / "benches" / "syncgen.sp").read_text()
+    timing = re.search(r"(?m)^\.param per=([\d.]+)n t0=([\d.]+)n", deck)
+    per, t0 = float(timing[1]), float(timing[2])
+    cycles, delay = re.search(r"(?m)^\.param trel=\{t0\+(\d+)\*per\+(\d+)p\}", deck).groups()
+    release = t0 + int(cycles) * per + int(delay) * 1e-3
+    stop = float(re.search(r"(?m)^tran \S+ ([\d.]+)n ", deck)[1])
+    # The kit inverters delay each edge by about 0.1 ns, so an edge needs 0.3 ns of run after it.
+    edges = [t0 + k * per for k in range(1000) if t0 + k * per <= stop - 0.3]
+    return sum(1 for a in edges[:-1] if a > release)
+
+
+def test_deck_judges_16_cycles_at_the_latest_first_pulse():
+    # Case releases after its edge at index 1, so n + 3 edges leave n cycles after the release.
+    after = deck_cycles_after_release()
+    latest = 2 + post.FIRST_WITHIN - 1
+    verdict = judged(Case(edges=after + 3, first=latest).text())
+    assert verdict.errors == []
+    assert verdict.cycles == after - post.FIRST_WITHIN + 1 >= 16
+    # one edge later
+    assert judged(Case(edges=after + 3, first=latest + 1).text()).cycles == 0
 
 
 # INPUT THAT MUST FAIL

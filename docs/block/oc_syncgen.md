@@ -45,14 +45,14 @@ From the benches of the last `signoff run signoff/syncgen.toml` on the extracted
 | figure | row | limit | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|---|
 | cycles out of Table 4.2 | sequence | at most 0 | reference cycles out of Table 4.2's order, or with a missing or extra pulse | 0 | 0 | 0 |
-| cycles judged | cycles | at least 16 | reference cycles judged after the block has settled | 20 | 20 | 19 |
-| shortest T_pw of s0 to s3 | tpw_shortest | 0.972 to 1.528 | ns, shortest pulse of s0 to s3 | 1.159 | 1.283 | 1.125 |
-| longest T_pw of s0 to s3 | tpw_longest | 0.972 to 1.528 | ns, longest pulse of s0 to s3 | 1.167 | 1.299 | 1.13 |
+| cycles judged | cycles | at least 16 | reference cycles judged after the block has settled | 18 | 18 | 17 |
+| shortest T_pw of s0 to s3 | tpw_shortest | 0.972 to 1.528 | ns, shortest pulse of s0 to s3 | 1.158 | 1.283 | 1.124 |
+| longest T_pw of s0 to s3 | tpw_longest | 0.972 to 1.528 | ns, longest pulse of s0 to s3 | 1.166 | 1.299 | 1.129 |
 | longest T_pw of s0 to s3, cold | tpw_longest_cold | 0.972 to 1.528 | ns, longest pulse of s0 to s3 | - | 1.363 at -40 C | - |
-| shortest phase spacing | spacing_shortest | 2.222 to 2.778 | ns | 2.482 | 2.471 | 2.489 |
-| longest phase spacing | spacing_longest | 2.222 to 2.778 | ns | 2.509 | 2.514 | 2.505 |
-| largest skew of an inverted copy | complement_skew | at most 0.278 | ns, largest time between an edge of s_i and the opposite edge of its inverted copy | 0.1396 | 0.2218 | 0.08868 |
-| energy per synchronisation period | energy_stretch | at most 375 (stretch) | fJ per synchronisation period | 1760 | 1331 | 2422 |
+| shortest phase spacing | spacing_shortest | 2.222 to 2.778 | ns | 2.482 | 2.472 | 2.488 |
+| longest phase spacing | spacing_longest | 2.222 to 2.778 | ns | 2.508 | 2.514 | 2.505 |
+| largest skew of an inverted copy | complement_skew | at most 0.278 | ns, largest time between an edge of s_i and the opposite edge of its inverted copy | 0.1394 | 0.2218 | 0.08837 |
+| energy per synchronisation period | energy_stretch | at most 375 (stretch) | fJ per synchronisation period | 1762 | 1332 | 2425 |
 | cell area over the kit-only synthesis | area_ratio | at most 0.8 | cell area over the kit-only synthesis's | 0.7035 | 0.7035 | 0.7035 |
 | cell area over the kit-only synthesis | area_ratio_stretch | at most 0.6 (stretch) | cell area over the kit-only synthesis's | 0.7035 | 0.7035 | 0.7035 |
 
