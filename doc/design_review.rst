@@ -3,7 +3,8 @@ Design review
 =============
 
 This table holds the findings of the design review of the plan ("Design review of the
-plan (one round)", DR1 to DR10), of the review of the block plan (BR1 to BR5), the three
+plan (one round)", DR1 to DR10), of the review of the block plan (BR1 to BR5), of the
+review of the library plan (LR1 to LR5), the three
 cases of a second review of the plan, the findings of the reviews of the cells and of the
 first place-and-route trials, each with its severity, its fix and the test or run that
 covers it. A second table holds what the
@@ -184,8 +185,9 @@ prints it.
      - ``taskset -c 0,1 .ci/run`` on a fresh clone, recorded in the README with its commit.
      - Built for the central cells and the block. With the block's bench, the Icarus test,
        the decoder fault and the block page, CI took 49 min 22 s at 399f54c (README,
-       section "CI time"), 38 s inside the budget. The faster characterisation is not
-       built yet, so the use-case-4 cells cannot join.
+       section "CI time"), 38 s inside the budget. The characterisation is now 3.08 times
+       faster in core-seconds on the same cells and corners (``docs/characterisation.md``,
+       2026-12-21), and the whole run's time is under LR2.
    * - BR3, the library's routed check
      - ``routed`` needs a block that uses every row cell of its configuration, and
        oc_syncgen holds none of the library cells.
@@ -217,6 +219,66 @@ prints it.
        corners (``make block``). The bench syncgen releases rst_n 167 ps after the clock
        edge at the block's pin, about 10 ps before the synchroniser's clock edge at tt, and
        the first pulse is whole at every corner.
+   * - LR1, toggle stage selects from a floating node
+     - The counter toggle stage as first noted took Q or its complement from the n-latch
+       node, which floats while CLK is low. With Q held at 0 and T rising 0.8 ns before the
+       next edge, that node fell to 0.64 V and Q rose to 0.136 V (11 % of VDD) at tt.
+     - High, a held counter bit moves and a shrinker can fire a false s_i
+     - Both polarities come from static nodes (a static inverter on Q, or T folded into
+       the first stage), and a second glitch figure pulses T in each clock phase.
+     - Library spec row xorcnt_t_glitch (glitch_xorcnt.t_volts, at most 0.12 V), with
+       logic and arcs.
+     - Not built yet. oc_xorcnt_1 does not exist (open items project:cell:oc_xorcnt_1 and
+       project:library:xorcnt_t_glitch).
+   * - LR2, CI budget of the library
+     - 49.4 minutes for the central cells and oc_syncgen plus about 40 for use case 4 is
+       far over 50, and by the rate of 7.9 minutes a cell the six cells alone take 48.
+     - Medium, CI fails on time and no wrong result passes
+     - The existing run comes down to at most 25 minutes on two cores before a library
+       cell joins. The characterisation frees each run's vectors and stops its searches at
+       the arcs check's resolution, the benches run only what their rows judge, pytest
+       reads what the build made, and the flow runs beside the characterisation.
+     - ``taskset -c 0,1 .ci/run`` on a fresh clone, recorded in the README with a line for
+       each step, and the side-by-side timing of the characterisation in
+       ``docs/characterisation.md``.
+     - Built. The characterisation is 3.08 times faster in core-seconds on the same cells
+       and corners (``docs/characterisation.md``), and the timed run of this repair is in
+       the README, section "CI time".
+   * - LR3, strap change judged by nothing
+     - The row sequence_after_switch alone had no cycle count, so a run that judged few
+       cycles or none passed, and a mux left on the /3 path after div3 fell still kept
+       Table 4.2's order at 600 MHz.
+     - Medium, a strap change that does not take effect passes
+     - Two runs at tt with clk_hs at 1.2 GHz, div3 falling and rising under reset, each
+       with sequence, at least 16 cycles and the new spacing.
+     - syncgen34 rows sequence, cycles, spacing_shortest and spacing_longest, after_fall
+       and after_rise.
+     - Not built yet. oc_syncgen34 does not exist (open items project:block:oc_syncgen34
+       and project:syncgen34:\*_after_\*).
+   * - LR4, T_pw where the resistor's drift meets the corner
+     - The locked corners pair ss with 125 C and ff with -40 C, the resistor's mild cases.
+       rhigh at ss and -40 C is about 1954 ohm/sq and at ff and 125 C about 785, so an
+       R-dominated shrinker of 1.25 ns would give about 1.80 and 0.72 ns.
+     - High, T_pw leaves its window on a die that passed every row
+     - T_pw rows at -40 C and 125 C at every corner for both shrinkers, and the library
+       block at ss and -40 C and at ff and 125 C.
+     - Central spec row pshrink_tpw_temperature, library row pshrink_2_tpw_temperature,
+       syncgen34 rows tpw_shortest_hot and tpw_longest_cold.
+     - Built and passing for oc_pshrink_1. On the extracted layout it gives 1.153 /
+       1.269 ns at -40 / 125 C on the typical models, 1.385 / 1.320 ns on the slow ones and
+       1.134 / 1.280 ns on the fast ones (``signoff run signoff/central.toml`` in ``make
+       test``, 2026-12-21). oc_pshrink_2 and oc_syncgen34 do not exist yet (open items
+       project:library:pshrink_2_tpw_temperature, project:syncgen34:tpw_shortest_hot and
+       tpw_longest_cold).
+   * - LR5, no faults on the drive-2 cells
+     - The precharge cut and the A and A_d swap were planted in the drive-1 templates
+       only, while oc_tspc_div2_2 and oc_pshrink_2 have schematics of their own.
+     - Medium, a wrong drive-2 cell could pass its rows unseen
+     - Faults cut_precharge_div2_2 and swap_pshrink_2_inputs, each built as that one cell.
+     - library faults cut_precharge_div2_2 (must fail spec:div2_2_toggle_800) and
+       swap_pshrink_2_inputs (must fail spec:pshrink_2_lead).
+     - Not built yet. Neither cell exists (open items project:fault:cut_precharge_div2_2
+       and project:fault:swap_pshrink_2_inputs).
    * - Rhigh corners cancel
      - The spec's corners pair wcs resistors with 125 C and bcs with -40 C, where rhigh's
        process and temperature errors cancel. A slow-resistor die at room temperature

@@ -44,7 +44,7 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
   cycle) / oc_tspc_dffr_1 / oc_tspc_div2_1, and oc_pshrink_1 takes 49.3 fJ a 2.5 ns cycle
   with the block's input.
 - oc_pshrink_1 gives T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
-  -40, 25 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
+  -40 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
   samples at tt (limits 0.972 to 1.528 ns). Its lead is at most 0.178 ns (limit 0.278 ns),
   with no missing or extra pulse.
 
@@ -73,10 +73,10 @@ bench's typical run.
 
 At typ, with a CLK transition of 0.0966 ns and a load of 0.0234 pF, oc_tspc_dff_1's
 clk-to-Q is 226 / 244 ps (rise / fall) against 260 / 247 ps for sg13g2_dfrbpq_1 (the kit's
-Liberty). At the sharpest edges its setup is 31 / 78 ps (D rising / falling) against the
+Liberty). At the sharpest edges its setup is 31 / 79 ps (D rising / falling) against the
 kit cell's 112 / 112 ps, and its hold is 49 / -41 ps against -59 / -34 ps. The positive hold
 limits the clock skew between two of our flip-flops in series. Leakage with the clock low is
-40 to 301 pW against a mean of 511 pW for the kit cell (`make char`, 2026-12-20). signoff's
+40 to 301 pW against a mean of 511 pW for the kit cell (`make char`, 2026-12-21). signoff's
 logic, liberty and arcs checks pass on these views at all three corners, except for the
 leakage comparison, which is an open item. The arcs check does not simulate the shrinker,
 because its bench stands in.
@@ -132,32 +132,53 @@ gives 542.5 um2 against 771.1 um2, a ratio of 0.704 (limit 0.80, stretch 0.60).
 
 The bench `syncgen` (`benches/syncgen.sp`, judged by `benches/syncgen.py`) drives the
 extracted block at 400 MHz through kit inverters, loads every output with a sg13g2_inv_4 and
-releases rst_n near the synchroniser's clock edge. From the first pulse on it judges every
-reference cycle against Table 4.2 and counts every excursion of an s_i above 10 % of VDD.
-`signoff run signoff/syncgen.toml --release` (2026-12-20) gave:
+releases rst_n near the synchroniser's clock edge. It runs 22 reference cycles, and from the
+first pulse on it judges every reference cycle against Table 4.2 and counts every excursion
+of an s_i above 10 % of VDD. The sign-off run of `make test` (2026-12-21) gave:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | cycles out of Table 4.2, missing or extra pulses | 0 | 0 | 0 | 0 |
-| cycles judged | at least 16 | 20 | 20 | 19 |
-| T_pw of s0 to s3 (ns) | 0.972 to 1.528 | 1.159 to 1.167 | 1.283 to 1.299 | 1.125 to 1.130 |
-| phase spacing (ns) | 2.222 to 2.778 | 2.482 to 2.509 | 2.471 to 2.514 | 2.489 to 2.505 |
-| largest skew of an inverted copy (ns) | 0.278 | 0.140 | 0.222 | 0.089 |
-| energy per 10 ns period (fJ) | 375 (stretch) | 1760 | 1331 | 2422 |
+| cycles judged | at least 16 | 18 | 18 | 17 |
+| T_pw of s0 to s3 (ns) | 0.972 to 1.528 | 1.158 to 1.166 | 1.283 to 1.299 | 1.124 to 1.129 |
+| phase spacing (ns) | 2.222 to 2.778 | 2.480 to 2.510 | 2.468 to 2.517 | 2.488 to 2.506 |
+| largest skew of an inverted copy (ns) | 0.278 | 0.139 | 0.222 | 0.088 |
+| energy per 10 ns period (fJ) | 375 (stretch) | 1764 | 1334 | 2428 |
 
 At ss and -40 C the longest pulse is 1.363 ns. The energy misses the stretch row, which
 compares the whole block with the monograph's state machine alone. The four shrinkers take
-about 790 fJ of the 1760 fJ at tt. `tests/test_block_figures.py` holds the block's T_pw at tt
+about 790 fJ of the 1764 fJ at tt. `tests/test_block_figures.py` holds the block's T_pw at tt
 to the cell alone with the block's load and wire (1.160 to 1.162 ns) within 15 ps, and the
 energy to a hand sum of its parts (1337 fJ at tt) within a factor of 1.5.
+
+The bench runs at a TMAX of 20 ps. At each of its four cases T_pw, the phase spacing and
+the complement skew agree with a 10 ps run of 24 cycles within 1.0 ps, against a bar of
+2 ps, and each run takes half the core time (`docs/benches-speed.md`, on the layout before
+the hold repair, 2026-12-21):
+
+| case | TMAX | T_pw min / max (ns) | spacing min / max (ns) | skew (ns) | core time |
+|---|---|---|---|---|---|
+| tt | 10 ps | 1.15861 / 1.16745 | 2.48185 / 2.50857 | 0.13958 | 220 s |
+| tt | 20 ps | 1.15798 / 1.16645 | 2.48205 / 2.50770 | 0.13942 | 108 s |
+| ss | 10 ps | 1.28297 / 1.29908 | 2.47111 / 2.51382 | 0.22180 | 195 s |
+| ss | 20 ps | 1.28303 / 1.29857 | 2.47159 / 2.51414 | 0.22177 | 98 s |
+| ff | 10 ps | 1.12492 / 1.12991 | 2.48887 / 2.50479 | 0.08868 | 200 s |
+| ff | 20 ps | 1.12393 / 1.12906 | 2.48844 / 2.50534 | 0.08837 | 101 s |
+| ss, -40 C | 10 ps | 1.34849 / 1.36314 | 2.46987 / 2.51378 | 0.24242 | 249 s |
+| ss, -40 C | 20 ps | 1.34822 / 1.36295 | 2.46976 / 2.51340 | 0.24238 | 126 s |
+
+The release comes in the third reference cycle and the post script wants the first pulse
+within 4 rising edges of it, so a run with no sequence error judges at least 16 cycles.
+A larger TMAX costs more than it saves: at ff, 30 ps put the longest pulse 3.0 ps short and
+50 ps 13 ps.
 
 `tests/test_block_icarus.py` runs the testbench `block/tb/tb_oc_syncgen.v` in Icarus on the
 synthesised and the routed netlist, with the kit's Verilog and ours, once from each of the four
 counter states, which it deposits at time 0 because the counter has no reset. Each run
 judges 6 cycles with rst_n low or just released and 32 after it against Table 4.2. The fault
 swap_decoder_outputs swaps two decode terms in the RTL and must fail this test after the
-flow's synthesis alone. Its release twin re-runs place and route and must fail the bench's
-sequence row. Both were caught in the run above.
+flow's synthesis alone, and the sign-off run above caught it. Its release twin re-runs place
+and route and must fail the bench's sequence row.
 
 The block's page, `docs/block/oc_syncgen.md`, is written by `python3 -m octick.block page`
 after the sign-off run, with the figures of each corner, the two syntheses, the waveform of
@@ -173,14 +194,18 @@ From the repository's root, on a machine with the tools below:
                   # signoff/syncgen.toml, stopping at the first failure
     make test     # builds every cell, characterises it and writes its views, routes the
                   # block, runs both sign-offs, writes the datasheets and the block page,
-                  # then pytest on every core
+                  # then pytest on every core, and prints the time of each step
+    make steps    # the wall time of each step of the last make test
     make lef lib verilog area     # copy the built views over the committed ones
     make flow-report              # copy the block's flow page over the committed one
     make block-datasheet          # copy the block page that `make test` built after its sign-off run
     make datasheets               # copy the datasheets that `make test` built after its sign-off run
 
-`make test` is what CI runs. `.ci/run` installs the Debian packages that make and signoff
-need, runs `make test` and prints `signoff/pending`.
+`make test` is what CI runs. It builds the layouts two at a time, then characterises the
+cells beside the block's place and route, which reads the committed LEF and Liberty, and
+writes the datasheets beside the block page after the sign-offs. `.ci/run` installs the
+Debian packages that make and signoff need, runs `make test`, and prints `signoff/pending`
+and the time of each step, each signoff group included.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending`, a row each with its reason. `make test`

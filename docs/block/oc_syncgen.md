@@ -49,10 +49,10 @@ From the benches of the last `signoff run signoff/syncgen.toml` on the extracted
 | shortest T_pw of s0 to s3 | tpw_shortest | 0.972 to 1.528 | ns, shortest pulse of s0 to s3 | 1.158 | 1.283 | 1.124 |
 | longest T_pw of s0 to s3 | tpw_longest | 0.972 to 1.528 | ns, longest pulse of s0 to s3 | 1.166 | 1.299 | 1.129 |
 | longest T_pw of s0 to s3, cold | tpw_longest_cold | 0.972 to 1.528 | ns, longest pulse of s0 to s3 | - | 1.363 at -40 C | - |
-| shortest phase spacing | spacing_shortest | 2.222 to 2.778 | ns | 2.482 | 2.472 | 2.488 |
-| longest phase spacing | spacing_longest | 2.222 to 2.778 | ns | 2.508 | 2.514 | 2.505 |
-| largest skew of an inverted copy | complement_skew | at most 0.278 | ns, largest time between an edge of s_i and the opposite edge of its inverted copy | 0.1394 | 0.2218 | 0.08837 |
-| energy per synchronisation period | energy_stretch | at most 375 (stretch) | fJ per synchronisation period | 1762 | 1332 | 2425 |
+| shortest phase spacing | spacing_shortest | 2.222 to 2.778 | ns | 2.48 | 2.468 | 2.488 |
+| longest phase spacing | spacing_longest | 2.222 to 2.778 | ns | 2.51 | 2.517 | 2.506 |
+| largest skew of an inverted copy | complement_skew | at most 0.278 | ns, largest time between an edge of s_i and the opposite edge of its inverted copy | 0.1394 | 0.2218 | 0.08836 |
+| energy per synchronisation period | energy_stretch | at most 375 (stretch) | fJ per synchronisation period | 1764 | 1334 | 2428 |
 | cell area over the kit-only synthesis | area_ratio | at most 0.8 | cell area over the kit-only synthesis's | 0.7035 | 0.7035 | 0.7035 |
 | cell area over the kit-only synthesis | area_ratio_stretch | at most 0.6 (stretch) | cell area over the kit-only synthesis's | 0.7035 | 0.7035 | 0.7035 |
 
@@ -67,7 +67,7 @@ From the bench area of the same run, which synthesises block/rtl/oc_syncgen.v wi
 | ours | 22 | 542.51 |
 | kit only | 38 | 771.12 |
 
-The ratio is 0.7035, judged by the rows above. Each synthesis holds these instances, before the flow adds the clock tree and fill (docs/block/flow.md).
+The ratio is 0.7035, judged by the rows above. Each synthesis holds these instances, before the flow adds the clock tree, hold cells and fill (docs/block/flow.md).
 
 | cell | ours | kit only |
 |---|---|---|

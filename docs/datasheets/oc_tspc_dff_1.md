@@ -29,13 +29,13 @@ From `make char` (build/char/CORNER/oc_tspc_dff_1.json), the values that the Lib
 |---|---|---|---|---|
 | CLK to Q, Q rising | ps | 226 | 349 | 151 |
 | CLK to Q, Q falling | ps | 244 | 387 | 164 |
-| setup, D rising | ps | 31 | 47 | 23 |
-| setup, D falling | ps | 78 | 128 | 50 |
-| hold, D rising | ps | 49 | 84 | 32 |
-| hold, D falling | ps | -41 | -65 | -27 |
-| minimum period | ps | 258 | 416 | 167 |
-| minimum pulse width, CLK high | ps | 84 | 138 | 56 |
-| minimum pulse width, CLK low | ps | 45 | 69 | 32 |
+| setup, D rising | ps | 31 | 48 | 24 |
+| setup, D falling | ps | 79 | 132 | 50 |
+| hold, D rising | ps | 49 | 85 | 32 |
+| hold, D falling | ps | -41 | -64 | -27 |
+| minimum period | ps | 261 | 419 | 168 |
+| minimum pulse width, CLK high | ps | 85 | 139 | 56 |
+| minimum pulse width, CLK low | ps | 45 | 70 | 33 |
 | capacitance of D | fF | 1.01 | 0.98 | 1.04 |
 | capacitance of CLK | fF | 2.45 | 2.37 | 2.52 |
 | leakage, mean over the states with CLK low | pW | 173 | 447 | 180 |

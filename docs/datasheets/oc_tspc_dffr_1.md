@@ -31,16 +31,16 @@ From `make char` (build/char/CORNER/oc_tspc_dffr_1.json), the values that the Li
 | CLK to Q, Q rising | ps | 227 | 352 | 152 |
 | CLK to Q, Q falling | ps | 241 | 382 | 162 |
 | RESET_B to Q, clear | ps | 240 | 377 | 166 |
-| setup, D rising | ps | 42 | 67 | 26 |
-| setup, D falling | ps | 107 | 173 | 68 |
-| hold, D rising | ps | 35 | 61 | 21 |
-| hold, D falling | ps | -56 | -91 | -35 |
+| setup, D rising | ps | 43 | 69 | 26 |
+| setup, D falling | ps | 107 | 173 | 69 |
+| hold, D rising | ps | 36 | 61 | 21 |
+| hold, D falling | ps | -55 | -89 | -35 |
 | recovery, RESET_B rising | ps | 37 | 62 | 26 |
-| removal, RESET_B rising | ps | 9 | 15 | 7 |
-| minimum period | ps | 330 | 529 | 214 |
-| minimum pulse width, CLK high | ps | 82 | 135 | 55 |
-| minimum pulse width, CLK low | ps | 59 | 97 | 36 |
-| minimum pulse width, RESET_B low | ps | 79 | 131 | 58 |
+| removal, RESET_B rising | ps | 9 | 16 | 7 |
+| minimum period | ps | 337 | 536 | 214 |
+| minimum pulse width, CLK high | ps | 82 | 139 | 55 |
+| minimum pulse width, CLK low | ps | 59 | 97 | 37 |
+| minimum pulse width, RESET_B low | ps | 80 | 134 | 58 |
 | capacitance of D | fF | 1.29 | 1.25 | 1.34 |
 | capacitance of CLK | fF | 2.49 | 2.42 | 2.56 |
 | capacitance of RESET_B | fF | 1.72 | 1.70 | 1.75 |

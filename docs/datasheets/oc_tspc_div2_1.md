@@ -28,9 +28,9 @@ From `make char` (build/char/CORNER/oc_tspc_div2_1.json), the values that the Li
 |---|---|---|---|---|
 | CLK to Q, Q rising | ps | 259 | 405 | 175 |
 | CLK to Q, Q falling | ps | 264 | 419 | 177 |
-| minimum period | ps | 214 | 354 | 144 |
-| minimum pulse width, CLK high | ps | 96 | 157 | 64 |
-| minimum pulse width, CLK low | ps | 42 | 61 | 31 |
+| minimum period | ps | 214 | 360 | 144 |
+| minimum pulse width, CLK high | ps | 97 | 158 | 65 |
+| minimum pulse width, CLK low | ps | 43 | 61 | 32 |
 | capacitance of CLK | fF | 2.79 | 2.69 | 2.86 |
 | leakage, mean over the states with CLK low | pW | 52 | 327 | 65 |
 
