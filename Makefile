@@ -220,9 +220,10 @@ signoff: gds views block
 	  esac; \
 	done
 
-# One worker a core, because most tests wait on one ngspice or Yosys run
+# One worker a core, because most tests wait on one ngspice or Yosys run. An idle worker
+# takes tests queued for a busy one, so the slow bench tests do not gather at the end.
 pytest: | $(PYDEPS)
-	$(call timed,pytest,$(PYTHON) -m pytest -q -n $$(nproc) --dist load --durations=10 tests)
+	$(call timed,pytest,$(PYTHON) -m pytest -q -n $$(nproc) --dist worksteal --durations=10 tests)
 
 # CI
 

@@ -178,7 +178,10 @@ counter states, which it deposits at time 0 because the counter has no reset. Ea
 judges 6 cycles with rst_n low or just released and 32 after it against Table 4.2. The fault
 swap_decoder_outputs swaps two decode terms in the RTL and must fail this test after the
 flow's synthesis alone, and the sign-off run above caught it. Its release twin re-runs place
-and route and must fail the bench's sequence row.
+and route and must fail the bench's sequence row. `signoff run signoff/syncgen.toml
+--release` (2026-12-21, on the routed block with its hold buffer and the bench of 22 cycles
+at 20 ps) caught it with 18 to 20 cycles out of Table 4.2 at the three corners, and ended
+SIGNOFF PASS.
 
 The block's page, `docs/block/oc_syncgen.md`, is written by `python3 -m octick.block page`
 after the sign-off run, with the figures of each corner, the two syntheses, the waveform of

@@ -2,9 +2,10 @@
 
 The benches spend their time on what their rows judge. div2_fmax clocks one divider through
 its eight frequencies in turn, div2_400 and energy_400 settle and measure for fewer cycles,
-and the block bench syncgen runs 22 reference cycles at a TMAX of 20 ps. The cell decks
-keep a TMAX of 10 ps while they switch ("Octick cells for IHP SG13G2: architecture",
-Sect. 4).
+the block bench syncgen runs 22 reference cycles at a TMAX of 20 ps, and so does the cell
+bench pshrink. The other cell decks keep a TMAX of 10 ps while they switch ("Octick cells
+for IHP SG13G2: architecture", Sect. 4). A bench runs at a larger TMAX only where its
+figures stay within 2 ps of a 10 ps run.
 
 Every figure below comes from runs of 2026-12-21 on the extracted netlists of commit
 7db6658, pinned with `taskset -c 4,5` while other work used the machine's other six cores.
@@ -115,13 +116,27 @@ differ from each other by a few thousandths of a femtojoule. The largest change 
 (0.06 %) at ff, below the 0.1 fJ that the README quotes, but the datasheets print four
 digits and moved in the last one (9.439 fJ, now 9.443 fJ, for oc_tspc_dff_1 at tt).
 
+## Cell bench pshrink
+
+pshrink takes the largest share of the central spec group with its 39 runs. Its 8 pulses
+every 10 ns are what the row pshrink_count counts, so it keeps its length and now runs at a
+TMAX of 20 ps. `signoff sim signoff/central.toml pshrink` on the same extracted netlist
+with each deck (layout of 9bd44ed, 2026-12-21, three cores each) gave these largest changes
+from the 10 ps run:
+
+| row | cases | largest change | where |
+|---|---|---|---|
+| pshrink_tpw | 3 corners | 1.30 ps (1.13428 to 1.13298 ns) | ff |
+| pshrink_tpw_temperature | 6 | 1.30 ps | ff at -40 C |
+| pshrink_tpw_mismatch | 30 samples | 1.33 ps | sample 14 at tt |
+| pshrink_lead | 3 corners | 1.90 ps (72.18 to 74.08 ps) | ff |
+| pshrink_count | 3 corners | none | |
+
+The 39 runs took 221 s of core time against 381 s. At 50 ps a run at tt put T_pw 3.0 ps
+short.
+
 ## Benches left as they were
 
-- pshrink takes the largest share with its 39 runs. Its 8 pulses every 10 ns are what the
-  row pshrink_count counts, so only the switching TMAX is left. At 20 ps its run at tt took
-  4.2 s against 8.0 s, with T_pw 0.97 ps shorter and the lead 0.07 ps shorter, and at 50 ps
-  3.3 s with T_pw 3.0 ps shorter. We keep 10 ps until the project extends the block's rule
-  to the cells, and the change would then need a check at each corner and temperature.
 - glitch_dff and glitch_dffr judge 16 edges holding 0 and 16 holding 1 in 20 cycles. The
   first cycle and the capture could lose one cycle each, about 10 % of 87 core-seconds, with
   the D moves at the setup and hold times of cycles 6 to 9 and 16 to 19 shifted to match.
