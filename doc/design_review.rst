@@ -264,10 +264,10 @@ prints it.
        block at ss and -40 C and at ff and 125 C.
      - Central spec row pshrink_tpw_temperature, library row pshrink_2_tpw_temperature,
        syncgen34 rows tpw_shortest_hot and tpw_longest_cold.
-     - Built and passing for oc_pshrink_1. On the extracted layout it gives 1.153 /
-       1.269 ns at -40 / 125 C on the typical models, 1.385 / 1.320 ns on the slow ones and
-       1.134 / 1.280 ns on the fast ones (``signoff run signoff/central.toml`` in ``make
-       test``, 2026-12-21). oc_pshrink_2 and oc_syncgen34 do not exist yet (open items
+     - Built and passing for oc_pshrink_1. On the extracted layout it gives 1.152 /
+       1.269 ns at -40 / 125 C on the typical models, 1.385 / 1.319 ns on the slow ones and
+       1.133 / 1.279 ns on the fast ones (``signoff run signoff/central.toml --only spec``,
+       bench pshrink at a TMAX of 20 ps, 2026-12-21). oc_pshrink_2 and oc_syncgen34 do not exist yet (open items
        project:library:pshrink_2_tpw_temperature, project:syncgen34:tpw_shortest_hot and
        tpw_longest_cold).
    * - LR5, no faults on the drive-2 cells

@@ -46,7 +46,8 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
 - oc_pshrink_1 gives T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
   -40 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
   samples at tt (limits 0.972 to 1.528 ns). Its lead is at most 0.178 ns (limit 0.278 ns),
-  with no missing or extra pulse.
+  with no missing or extra pulse. Since its bench runs at a TMAX of 20 ps (2026-12-21), each
+  of these lies within 2 ps of the figure above (`docs/benches-speed.md`).
 
 Signal pins are placed for the router's Via1 landing pads (0.29 x 0.21 um, either
 orientation). Two pads centred anywhere on two different pins and on Metal2 tracks 0.42 um

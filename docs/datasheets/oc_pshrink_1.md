@@ -26,8 +26,8 @@ From the benches of the last `signoff run signoff/central.toml` on the extracted
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
-| pulse width T_pw | pshrink_tpw | ns | 1.18 | 1.32 | 1.134 |
-| lead of Y's rising edge over A's | pshrink_lead | ns | 0.1114 | 0.1794 | 0.07218 |
+| pulse width T_pw | pshrink_tpw | ns | 1.179 | 1.319 | 1.133 |
+| lead of Y's rising edge over A's | pshrink_lead | ns | 0.1113 | 0.1795 | 0.07408 |
 | missing or extra pulses | pshrink_count | missing or extra pulses in 8 input pulses of 2.5 ns every 10 ns | 0 | 0 | 0 |
 | energy per cycle at 400 MHz | energy_pshrink_400 | fJ per 2.5 ns, input 2.5 ns high every 10 ns | 49.33 | 34.82 | 76.1 |
 
@@ -35,15 +35,15 @@ Pulse width T_pw at -40 and 125 C (ns), row pshrink_tpw_temperature, at each cor
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| typ_1p20V_25C | 1.153 | 1.269 |
-| slow_1p08V_125C | 1.385 | 1.32 |
-| fast_1p32V_m40C | 1.134 | 1.28 |
+| typ_1p20V_25C | 1.152 | 1.269 |
+| slow_1p08V_125C | 1.385 | 1.319 |
+| fast_1p32V_m40C | 1.133 | 1.279 |
 
 Pulse width T_pw over mismatch (ns), row pshrink_tpw_mismatch, over the mismatch samples.
 
 | corner | samples | least | mean | greatest |
 |---|---|---|---|---|
-| typ_1p20V_25C | 30 | 1.159 | 1.194 | 1.243 |
+| typ_1p20V_25C | 30 | 1.158 | 1.194 | 1.242 |
 
 ## Area
 
