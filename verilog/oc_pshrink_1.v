@@ -1,6 +1,6 @@
 // Pulse shrinker model: Y is A AND NOT A delayed, one pulse for each rising edge of A.
 // LEAD and WIDTH are the typ_1p20V_25C figures lead_ns and tpw_ns of bench pshrink on the
-// extracted layout (signoff run signoff/central.toml, spec/values.csv, 2026-12-20), and
+// extracted layout (signoff run signoff/central.toml, spec/values.csv, 2026-12-21), and
 // tests/test_pshrink_model.py holds them to each later run.
 `timescale 1ns/1ps
 `celldefine
@@ -10,7 +10,7 @@ module oc_pshrink_1 (A, Y);
 	input A;
 
 	parameter real LEAD = 0.111;
-	parameter real WIDTH = 1.180;
+	parameter real WIDTH = 1.179;
 
 	wire a_late, a_d;
 
