@@ -1,4 +1,6 @@
+import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -423,3 +425,77 @@ def test_energy_per_cycle_of_a_resistor(tmp_path, corner, fj):
     got = simulate("energy_400", RESISTORS, tmp_path, list(ENERGY_ROWS), corner=corner,
                    rows=ENERGY_ROWS)
     assert got == pytest.approx({cell: fj for cell in ENERGY_ROWS}, rel=1e-3)
+
+
+# SLOW_CLK
+# The deck's clock rises 50 % to 50 % at T0 + ramp / 2 + k * PER, ramp = tclk / 0.6. The
+# divider stand-in toggles 0.1 ns after each of these, and the flip-flop stand-ins take 1 at
+# edge 17. A bump (edge, V) adds V to Q for 40 ps from 30 ps after the edge.
+SLOW_DECK = ROOT / "benches" / "slow_clk.sp"
+SLOW_ROWS = {"div2_errors": "standin_slow_div2_errors",
+             "dff_volts_hold0": "standin_slow_dff_hold0", "dff_volts_hold1": "standin_slow_dff_hold1",
+             "dff_volts": "standin_slow_dff_volts", "dffr_volts_hold0": "standin_slow_dffr_hold0",
+             "dffr_volts_hold1": "standin_slow_dffr_hold1", "dffr_volts": "standin_slow_dffr_volts"}
+SLOW_HOLD0, SLOW_HOLD1 = 5, 25
+
+
+def slow_edge(k):
+    tclk = float(re.search(r"^\.param tclk=([0-9.]+)n$", SLOW_DECK.read_text(), re.M).group(1))
+    return 0.5 + tclk / 0.6 / 2 + 2.5 * k
+
+
+def slow_flop(header, bumps=(), captures=True):
+    q = f"v(VDD,VSS)*(time > {slow_edge(17) + 0.1:.4f}n ? 1 : 0)" if captures else "0"
+    for k, volts in bumps:
+        t = slow_edge(k)
+        q += f"\n+ + (time > {t + 0.03:.4f}n && time < {t + 0.07:.4f}n ? {volts} : 0)"
+    return f"{header}\nBQ Q VSS V = {q}\n.ends"
+
+
+def slow_standin(divides=True, dff=(), dffr=(), dff_captures=True):
+    toggles = [slow_edge(k) + 0.1 for k in range(35)] if divides else []
+    return "\n".join([
+        div2(toggles),
+        slow_flop(".subckt oc_tspc_dff_1 D CLK Q VDD VSS", dff, dff_captures),
+        slow_flop(".subckt oc_tspc_dffr_1 D CLK RESET_B Q VDD VSS", dffr)])
+
+
+def slow_limit(row):
+    config = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
+    (spec,) = [s for s in config["spec"] if s["name"] == row]
+    return spec["max"]
+
+
+@ngspice
+def test_slow_clk_largest_window_either_side_of_the_limit(tmp_path):
+    # dff: the holding-0 window is larger and just past the limit; dffr: the holding-1
+    # window is larger and just inside it
+    standin = slow_standin(dff=[(SLOW_HOLD0, 0.121), (SLOW_HOLD1, -0.05)],
+                           dffr=[(SLOW_HOLD0, 0.03), (SLOW_HOLD1, -0.119)])
+    got = simulate("slow_clk", standin, tmp_path, list(SLOW_ROWS), rows=SLOW_ROWS)
+    assert got == pytest.approx({"div2_errors": 0, "dff_volts_hold0": 0.121, "dff_volts_hold1": 0.05,
+                                 "dff_volts": 0.121, "dffr_volts_hold0": 0.03,
+                                 "dffr_volts_hold1": 0.119, "dffr_volts": 0.119}, abs=1e-4)
+    assert got["dff_volts"] > slow_limit("dff_hold_glitch_slow_clk")
+    assert got["dffr_volts"] < slow_limit("dffr_hold_glitch_slow_clk")
+
+
+@ngspice
+def test_slow_clk_stuck_divider_and_no_capture(tmp_path):
+    got = simulate("slow_clk", slow_standin(divides=False, dff_captures=False), tmp_path,
+                   list(SLOW_ROWS), rows=SLOW_ROWS)
+    assert got == pytest.approx({"div2_errors": 32, "dff_volts_hold0": 0, "dff_volts_hold1": 1.2,
+                                 "dff_volts": 1.2, "dffr_volts_hold0": 0, "dffr_volts_hold1": 0,
+                                 "dffr_volts": 0}, abs=1e-4)
+
+
+def test_slow_clk_runs_at_the_liberty_max_transition():
+    deck = float(re.search(r"^\.param tclk=([0-9.]+)n$", SLOW_DECK.read_text(), re.M).group(1))
+    found = {}
+    for lib in sorted((ROOT / "lib").glob("oc_central_*.lib")):
+        text = lib.read_text()
+        for cell in ("oc_tspc_dff_1", "oc_tspc_dffr_1", "oc_tspc_div2_1"):
+            body = text[text.index(f"cell ({cell})"):]
+            pin = body[body.index("pin (CLK)"):]
+            found[lib.name, cell] = float(re.search(r"max_transition : ([0-9.]+)", pin).group(1))
+    assert len(found) == 9 and set(found.values()) == {deck}, found

@@ -35,6 +35,10 @@ name = "glitch_dff"
 deck = "benches/glitch_dff.sp"
 
 [[bench]]
+name = "slow_clk"
+deck = "benches/slow_clk.sp"
+
+[[bench]]
 name = "reset_dffr"
 deck = "benches/reset_dffr.sp"
 
@@ -122,6 +126,55 @@ figure = "pshrink.stray"
 min = -10
 unit = "count"
 cell = "oc_pshrink_1"
+
+[[spec]]
+name = "standin_slow_div2_errors"
+figure = "slow_clk.div2_errors"
+min = -10
+unit = "wrong edges"
+cell = "oc_tspc_div2_1"
+
+[[spec]]
+name = "standin_slow_dff_hold0"
+figure = "slow_clk.dff_volts_hold0"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_slow_dff_hold1"
+figure = "slow_clk.dff_volts_hold1"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_slow_dff_volts"
+figure = "slow_clk.dff_volts"
+min = -10
+unit = "V"
+cell = "oc_tspc_dff_1"
+
+[[spec]]
+name = "standin_slow_dffr_hold0"
+figure = "slow_clk.dffr_volts_hold0"
+min = -10
+unit = "V"
+cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_slow_dffr_hold1"
+figure = "slow_clk.dffr_volts_hold1"
+min = -10
+unit = "V"
+cell = "oc_tspc_dffr_1"
+
+[[spec]]
+name = "standin_slow_dffr_volts"
+figure = "slow_clk.dffr_volts"
+min = -10
+unit = "V"
+cell = "oc_tspc_dffr_1"
 
 [[spec]]
 name = "standin_reset_errors"

@@ -294,7 +294,7 @@ octick/characterise/                the ngspice characteriser             now
 octick/views/                       Liberty, Verilog and area writers, Liberty comparison   now
 octick/sheets/                      the datasheet writer                  now
 octick/block/                       the block's flow, area figure, pages and netlist checks   now
-benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, reset_dffr, pshrink, energy_400, syncgen
+benches/*.sp                        signoff's benches                     now: div2_400, div2_fmax, fmin_dff, fmin_dffr, fmin_div2, glitch_dff, glitch_dffr, slow_clk, reset_dffr, pshrink, energy_400, syncgen
 benches/char/, benches/sheets/      characterisation and datasheet deck templates   now
 lef/                                committed LEF, copied from build/lef/ by `make lef`; signoff holds it to the built one   now
 verilog/                            Verilog models                        now (the TSPC cells' are generated; oc_pshrink_1's one-shot takes its run's figures)
