@@ -1,7 +1,7 @@
 slow_clk: oc_tspc_div2_1 at 400 MHz and the held Q of oc_tspc_dff_1 and oc_tspc_dffr_1, CLK at its max_transition
 .param vdd=1.2
 * tclk is CLK's max_transition in the Liberty (20 % to 80 %), a ramp of tclk/0.6 rail to rail
-.param tclk=0.6408n
+.param tclk=0.3294n
 .param per=2.5n t0=0.5n ramp={tclk/0.6}
 * Divider: 32 cycles after 2 to settle, cut a quarter period ahead of each rising 50 % point
 .param ws={t0+ramp/2+2*per-per/4} we={ws+32*per}

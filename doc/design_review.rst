@@ -373,12 +373,12 @@ prints it.
        freed.
      - The arcs check of signoff/central.toml on the Liberty, and the block's timing.
      - Built and passing. The hold of D rising at the sharpest CLK and D is 49 / 84 / 32
-       ps at tt / ss / ff, and up to 446 ps at tt with slow D and CLK (``make char``,
-       2026-12-20). The arcs check simulates each table at one grid point. In the routed
+       ps at tt / ss / ff, and up to 448 ps at tt with slow D and CLK (``make char``,
+       2026-12-21). The arcs check simulates each table at one grid point. In the routed
        oc_syncgen u_rst0 to u_rst1, a Q wired straight to a D, had 16 / 55 / -4 ps of
        slack at tt / ss / ff after the 50 ps clock uncertainty. The repair puts one
-       sg13g2_buf_1 (hold1) between them, which gives the path 81 / 159 / 40 ps. The
-       worst hold slack is now 81 / 159 / 34 ps, the last on the removal check of u_o0
+       sg13g2_buf_1 (hold1) between them, which gives the path 75 / 153 / 40 ps. The
+       worst hold slack is now 75 / 153 / 33 ps, the last on the removal check of u_o0
        (``python3 -m octick.block flow`` and ``report``, 2026-12-21, in
        ``docs/block/flow.md``). ``tests/test_block_flow.py`` holds setup and hold at
        every corner to 0, and the bench syncgen on the extracted block follows Table 4.2
@@ -424,16 +424,12 @@ Findings of the characterisation
      - Fix, or reason for none
      - Test or run
      - State
-   * - Slow clock edges disturb a held Q
-     - A held 0 of the extracted oc_tspc_dff_1 moved by 0.33 V at ff with a CLK transition
-       of 0.9 ns and by 1.07 V with 1.263 ns, while the divider still divided. With
-       0.6408 ns it moved 0.059 V (scratch runs, 2026-12-20).
-     - High, a held counter bit spikes and a shrinker fires a false s_i
-     - CLK has a max_transition of 0.6408 ns in the Liberty, and its tables stop there, so
-       the block's timing flags a slower clock.
-     - signoff's liberty check holds the tables to their ranges. The block's transition
-       check is not built yet.
-     - Built for the cells. The block's check is not built yet.
+   * - Slow clock edges lift a held Q
+     - At ff, 1.32 V, 125 C a 0.6408 ns CLK edge lifted a held Q to 0.99 V.
+     - High
+     - CLK max_transition 0.3294 ns.
+     - Bench slow_clk at 25 and 125 C.
+     - Built, worst 0.092 V.
    * - A latch near its balance point flips back late
      - After an edge close to a hold boundary the n-latch can sit between the rails and
        flip back more than 1 ns later. With Q watched 0.5 ns, the hold of D falling at tt

@@ -322,9 +322,9 @@ def test_pulse_width_search_finds_the_ten_percent_boundary(tmp_path):
 # A KNOWN MISS
 
 # The low-pulse search of oc_tspc_div2_1 at ff with a 0.6408 ns clock transition ends near
-# 0.41 ns, yet single runs fail at 0.474, 0.50 and 0.55 ns and work again from 0.575 ns
-# (python3 -m octick.characterise probes, 2026-12-21): the criterion is not monotonic there,
-# and the Liberty's min_pulse_width is too short. The row project:char:div2_low_pulse_ff of
+# 0.41 ns, yet single runs fail at 0.474, 0.50 and 0.55 ns and work again from 0.575 ns: the
+# criterion is not monotonic there. That edge is past CLK's max_transition of 0.3294 ns,
+# and no check looks for such a gap inside it. The row project:char:div2_low_pulse_ff of
 # signoff/pending holds it open.
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="project:char:div2_low_pulse_ff in signoff/pending")

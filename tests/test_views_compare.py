@@ -241,7 +241,7 @@ def test_time_tolerance(tmp_path, old_value, new_value, code):
     assert found == code, text
     assert row.endswith("PASS" if code == 0 else "FAIL, 1 outside"), row
     assert "worst against its tolerance" not in row, row
-    assert "[1][2] (1.263, 0.6408)" in row and f"old {old_value} new {new_value}" in row, row
+    assert "[1][2] (1.263, 0.3294)" in row and f"old {old_value} new {new_value}" in row, row
 
 
 @pytest.mark.parametrize("kind, edit", [
@@ -286,11 +286,11 @@ def test_power_from_zero(tmp_path, new_value, code, shown):
 
 def test_other_number_must_be_equal(tmp_path):
     new = library()
-    pin(new, "oc_tspc_dff_1", "CLK")["max_transition"] = 0.6409
+    pin(new, "oc_tspc_dff_1", "CLK")["max_transition"] = 0.3295
     code, text = run(LIB, save(new, tmp_path / "new.lib"))
     row = lines(text)[compare.OTHER]
     assert code == 1, text
-    assert "oc_tspc_dff_1/CLK max_transition  old 0.6408 new 0.6409" in row, row
+    assert "oc_tspc_dff_1/CLK max_transition  old 0.3294 new 0.3295" in row, row
     assert row.endswith("FAIL, 1 outside") and text.splitlines()[-1] == \
         "octick.views compare: FAIL, 1 kind outside tolerance"
 
@@ -363,7 +363,7 @@ def change_when(group):
 
 
 def change_index(group):
-    hold(group)["index_2"] = [EscapedString("0.0186, 0.3294, 0.65")]
+    hold(group)["index_2"] = [EscapedString("0.0186, 0.174, 0.35")]
 
 
 def drop_pin(group):
@@ -419,7 +419,7 @@ def test_index_change_leaves_the_entries_uncompared(tmp_path):
     code, text = run(LIB, save(new, tmp_path / "new.lib"))
     assert code == 2, text
     assert "+0.000 ps" in lines(text)["hold_rising"]
-    assert "index_2: (0.0186, 0.3294, 0.6408) in the old file, (0.0186, 0.3294, 0.65) in the " \
+    assert "index_2: (0.0186, 0.174, 0.3294) in the old file, (0.0186, 0.174, 0.35) in the " \
            "new" in text
 
 
@@ -487,7 +487,7 @@ def garble_empty(text):
 @pytest.mark.parametrize("garble, words", [
     (garble_cut, "not Liberty"),
     (garble_word, "'0.0880676x' is not a number"),
-    (garble_row, "values of 5 rows of 6, 7, 7, 7, 7 where the indices give 5 of 7"),
+    (garble_row, "values of 4 rows of 6, 7, 7, 7 where the indices give 4 of 7"),
     (garble_gap, "'' is not a number"),
     (garble_nan, "nan is not a finite number"),
     (garble_twice, "2 values where 1 is expected"),

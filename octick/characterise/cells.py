@@ -9,15 +9,16 @@ LIMITS = ROOT / "signoff" / "central.limits.toml"
 
 # INDEX VECTORS (ns, pF)
 
-# The kit's 7 x 7 grid. A TSPC clock slower than 0.6408 ns lets a held Q move (0.33 V at
-# ff with 0.9 ns), so the clock's index stops there.
+# The kit's 7 x 7 grid. A slower CLK edge lets a TSPC cell's n-latch pull QB down before X
+# has discharged, so the clock's index stops at 0.3294 ns, the slowest grid point at which
+# bench slow_clk holds Q within 0.12 V at ff, 1.32 V and 125 C.
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-CLOCK_SLEWS = SLEWS[:5]
+CLOCK_SLEWS = SLEWS[:4]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CONSTRAINED_SLEWS = [0.0186, 1.263, 2.5074]
-CONSTRAINT_CLOCK_SLEWS = [0.0186, 0.3294, 0.6408]
+CONSTRAINT_CLOCK_SLEWS = [0.0186, 0.174, 0.3294]
 WIDTH_SLEWS = [0.0186, 0.51636, 1.263, 2.5074]
-WIDTH_CLOCK_SLEWS = [0.0186, 0.174, 0.3294, 0.6408]
+WIDTH_CLOCK_SLEWS = [0.0186, 0.0966, 0.174, 0.3294]
 
 # The pulse shrinker's Y stops short of its rail within the pulse above about 0.05 pF (0.92 V
 # of 1.08 V at 0.06 pF at ss), so its loads end at 0.045 pF, where it reaches 95 % of VDD.

@@ -45,7 +45,9 @@ SHEETS = {
               "VDD": "supply", "VSS": "ground"},
         items=(Item("lowest working frequency", row="dff_fmin", worst="highest"),
                Item("energy per cycle at 400 MHz", figure="energy_400.dff_fj"),
-               Item("held Q, largest excursion", row="dff_hold_glitch"))),
+               Item("held Q, largest excursion", row="dff_hold_glitch"),
+               Item("held Q at the slowest CLK edge",
+                    row="dff_hold_glitch_slow_clk", worst="highest"))),
     "oc_tspc_dffr_1": Sheet(
         cell="oc_tspc_dffr_1",
         title="Positive-edge D flip-flop with asynchronous active-low reset, TSPC",
@@ -61,7 +63,9 @@ SHEETS = {
         reset="RESET_B",
         items=(Item("lowest working frequency", row="dffr_fmin", worst="highest"),
                Item("energy per cycle at 400 MHz", figure="energy_400.dffr_fj"),
-               Item("held Q, largest excursion", row="dffr_hold_glitch"))),
+               Item("held Q, largest excursion", row="dffr_hold_glitch"),
+               Item("held Q at the slowest CLK edge",
+                    row="dffr_hold_glitch_slow_clk", worst="highest"))),
     "oc_tspc_div2_1": Sheet(
         cell="oc_tspc_div2_1",
         title="Divide-by-two, TSPC",
@@ -76,7 +80,8 @@ SHEETS = {
         items=(Item("lowest working frequency", row="div2_fmin", worst="highest"),
                Item("highest dividing frequency", row="div2_fmax"),
                Item("energy per cycle at 400 MHz", figure="energy_400.div2_fj"),
-               Item("wrong edges at 400 MHz", row="div2_toggle_400"))),
+               Item("wrong edges at 400 MHz", row="div2_toggle_400"),
+               Item("wrong edges at the slowest CLK edge", row="div2_toggle_slow_clk"))),
     "oc_pshrink_1": Sheet(
         cell="oc_pshrink_1",
         title="Pulse shrinker",

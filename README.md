@@ -34,6 +34,10 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
   (reset asserted in either clock phase, released in either phase and 300 ps either side
   of a rising edge) at each corner.
 - oc_tspc_div2_1 makes no wrong edge in 32 cycles at 400 MHz at each corner.
+- With CLK at its max_transition of 0.3294 ns (bench slow_clk, each corner's process and
+  supply at 25 and 125 C, `make test`, 2026-12-21), oc_tspc_div2_1 makes no wrong edge, and
+  a held Q on 1 fF leaves its rail by at most 0.092 V for oc_tspc_dff_1 and 0.080 V for
+  oc_tspc_dffr_1, both at ff, 1.32 V, 125 C (limit 0.12 V).
 - The lowest working frequency is at most 4.26 / 5.92 / 0.891 MHz for oc_tspc_dff_1 /
   oc_tspc_dffr_1 / oc_tspc_div2_1, all at ff and 125 C (limit 40 MHz at every corner at 25 C
   and 125 C). A flip-flop parked with CLK high and D dropped loses a stored 1 first. The
@@ -71,6 +75,11 @@ shrinker is characterised on the same netlist. Its Liberty has two arcs from A r
 Y rising (the lead) and to Y falling (the lead plus the pulse), and Y has no function. Its
 pulse width is judged by its bench, and its Verilog model is written by hand from that
 bench's typical run.
+
+The clock of a TSPC cell must be sharp. CLK has a max_transition of 0.3294 ns at every
+corner, and its tables stop there, because a slower edge lets a held Q lift
+(`docs/characterisation.md`). In oc_syncgen the clock tree drives the CLK pins with slews of
+0.09 to 0.11 ns at slow_1p08V_125C (STA of the routed block, `make test`, 2026-12-21).
 
 At typ, with a CLK transition of 0.0966 ns and a load of 0.0234 pF, oc_tspc_dff_1's
 clk-to-Q is 226 / 244 ps (rise / fall) against 260 / 247 ps for sg13g2_dfrbpq_1 (the kit's

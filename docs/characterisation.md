@@ -66,10 +66,11 @@ search's last bracket, so every constraint, pulse width and minimum period moved
 its resolution, and always to the safe side.
 
 A search finds one boundary of its criterion, and the criterion is not monotonic
-everywhere. For a low CLK pulse of oc_tspc_div2_1 at ff with a 0.6408 ns transition, the
-search ends near 0.41 ns, yet single runs leave Q wrong at 0.474, 0.50 and 0.55 ns and
-divide again from 0.575 ns. That table entry is too short, and it is an open item of
-`signoff/pending`.
+everywhere. For a low CLK pulse of oc_tspc_div2_1 at ff with a 0.6408 ns transition, past
+CLK's max_transition, single runs divide at 0.41 ns, leave Q wrong at 0.474, 0.50 and
+0.55 ns and divide again from 0.575 ns. With the 0.3294 ns of the table's last column,
+single runs from 0.25 to 0.60 ns all divide. No check looks for such a gap, and that is an
+open item of `signoff/pending`.
 
 ## Conventions
 
@@ -89,9 +90,14 @@ divide again from 0.575 ns. That table entry is too short, and it is an open ite
 | leakage | mean power from every source, 20 ns to 40 ns after the state is set, clock low |
 | internal energy | energy from VDD over one event less leakage, and less the load's C * VDD * swing when Q rises |
 
-The clock of a TSPC cell must be sharp. With a clock transition of 0.9 ns at the fast corner,
-oc_tspc_dff_1's held Q moved by 0.33 V, so CLK carries a max_transition of 0.6408 ns and its
-tables stop there.
+The clock of a TSPC cell must be sharp. While a slow CLK edge rises, the n-latch pulls QB
+down before the precharged node X has discharged, and a held 0 on Q lifts. CLK carries a
+max_transition of 0.3294 ns at every corner, and its tables stop there. Bench slow_clk runs
+the three cells with that edge at every process and at 25 and 125 C, and its worst held Q is
+0.092 V (oc_tspc_dff_1 on 1 fF at ff, 1.32 V, 125 C, `make test`, 2026-12-21) against
+0.12 V. At the next grid point, 0.6408 ns, the same Q rises to 0.99 V and the divider makes
+32 wrong edges in 32 cycles (`signoff sim signoff/central.toml slow_clk --corner
+fast_1p32V_m40C --at temp=125 --at tclk=0.6408n`, 2026-12-21).
 
 Leakage is given with the clock low only. With the clock high, the precharged node X that
 the rising edge lifted above VDD returns its charge to VDD for microseconds (1.35 V 5 ns

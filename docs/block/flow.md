@@ -38,6 +38,6 @@ OpenSTA reads the final database with the kit's Liberty and ours at each corner,
 
 | corner | setup slack (ns) | worst setup path | hold slack (ns) | worst hold path |
 |---|---|---|---|---|
-| typ_1p20V_25C | 2.001 | u_c0/Q->u_o2/D | 0.080 | u_rst0/Q->u_rst1/D |
-| slow_1p08V_125C | 1.708 | u_c0/Q->u_o2/D | 0.158 | u_rst0/Q->u_rst1/D |
-| fast_1p32V_m40C | 2.167 | u_c0/Q->u_o2/D | 0.034 | u_rst1/Q->u_o0/RESET_B |
+| typ_1p20V_25C | 2.001 | u_c0/Q->u_o2/D | 0.075 | u_rst0/Q->u_rst1/D |
+| slow_1p08V_125C | 1.710 | u_c0/Q->u_o2/D | 0.153 | u_rst0/Q->u_rst1/D |
+| fast_1p32V_m40C | 2.166 | u_c0/Q->u_o2/D | 0.033 | u_rst1/Q->u_o0/RESET_B |

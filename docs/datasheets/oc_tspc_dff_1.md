@@ -3,7 +3,7 @@
 
 Positive-edge D flip-flop, TSPC.
 
-Q takes the value of D at each rising edge of CLK. The cell is a true single-phase clock flip-flop of 11 transistors with no reset. Its inner nodes are dynamic, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.6408 ns at every corner.
+Q takes the value of D at each rising edge of CLK. The cell is a true single-phase clock flip-flop of 11 transistors with no reset. Its inner nodes are dynamic, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.3294 ns at every corner.
 
 ## Ports
 
@@ -56,6 +56,14 @@ Lowest working frequency (MHz), row dff_fmin, at each corner's process, supply a
 | typ_1p20V_25C | 0.01295 | 0.6451 |
 | slow_1p08V_125C | 0.0006012 | 0.08716 |
 | fast_1p32V_m40C | 0.1656 | **4.263** (worst) |
+
+Held Q at the slowest CLK edge (V, largest excursion of Q from its rail, CLK at its max_transition), row dff_hold_glitch_slow_clk, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.
+
+| corner | 25 C | 125 C |
+|---|---|---|
+| typ_1p20V_25C | 0.007583 | 0.01065 |
+| slow_1p08V_125C | 0.005349 | 0.006204 |
+| fast_1p32V_m40C | 0.02248 | **0.09205** (worst) |
 
 ## Area
 

@@ -3,7 +3,7 @@
 
 Positive-edge D flip-flop with asynchronous active-low reset, TSPC.
 
-Q takes the value of D at each rising edge of CLK while RESET_B is high. RESET_B low clears Q to 0 whatever CLK and D do, and Q takes D again at the first rising edge of CLK after RESET_B has risen. A release must lie at least the recovery time before a rising edge of CLK, or at least the removal time after it. The cell has 14 transistors and dynamic inner nodes, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.6408 ns at every corner.
+Q takes the value of D at each rising edge of CLK while RESET_B is high. RESET_B low clears Q to 0 whatever CLK and D do, and Q takes D again at the first rising edge of CLK after RESET_B has risen. A release must lie at least the recovery time before a rising edge of CLK, or at least the removal time after it. The cell has 14 transistors and dynamic inner nodes, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.3294 ns at every corner.
 
 ## Ports
 
@@ -62,6 +62,14 @@ Lowest working frequency (MHz), row dffr_fmin, at each corner's process, supply 
 | typ_1p20V_25C | 0.01969 | 0.8954 |
 | slow_1p08V_125C | 0.00109 | 0.1186 |
 | fast_1p32V_m40C | 0.2387 | **5.907** (worst) |
+
+Held Q at the slowest CLK edge (V, largest excursion of Q from its rail, CLK at its max_transition), row dffr_hold_glitch_slow_clk, at each corner's process, supply and models and at the temperatures given. The worst, the highest, is in bold.
+
+| corner | 25 C | 125 C |
+|---|---|---|
+| typ_1p20V_25C | 0.007125 | 0.009863 |
+| slow_1p08V_125C | 0.005044 | 0.00583 |
+| fast_1p32V_m40C | 0.01909 | **0.07962** (worst) |
 
 ## Area
 

@@ -3,7 +3,7 @@
 
 Divide-by-two, TSPC.
 
-Q toggles at each rising edge of CLK, so it runs at half the clock frequency with a duty cycle of 50 %, whatever the clock's is. The cell is oc_tspc_dff_1 with QB fed back as D, 11 transistors with no reset. Sign-off and the Verilog model start it with QB at VDD, so that Q is 0 until the first rising edge. Its inner nodes are dynamic, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.6408 ns at every corner.
+Q toggles at each rising edge of CLK, so it runs at half the clock frequency with a duty cycle of 50 %, whatever the clock's is. The cell is oc_tspc_dff_1 with QB fed back as D, 11 transistors with no reset. Sign-off and the Verilog model start it with QB at VDD, so that Q is 0 until the first rising edge. Its inner nodes are dynamic, so the clock must keep running above the lowest working frequency given below. CLK has a max_transition of 0.3294 ns at every corner.
 
 ## Ports
 
@@ -51,6 +51,14 @@ Lowest working frequency (MHz), row div2_fmin, at each corner's process, supply 
 | typ_1p20V_25C | 0.002492 | 0.1183 |
 | slow_1p08V_125C | 0.0002515 | 0.01935 |
 | fast_1p32V_m40C | 0.03346 | **0.8907** (worst) |
+
+Wrong edges at the slowest CLK edge (wrong output edges in 32 cycles at 400 MHz, CLK at its max_transition), row div2_toggle_slow_clk, at each corner's process, supply and models and at the temperatures given.
+
+| corner | 25 C | 125 C |
+|---|---|---|
+| typ_1p20V_25C | 0 | 0 |
+| slow_1p08V_125C | 0 | 0 |
+| fast_1p32V_m40C | 0 | 0 |
 
 ## Area
 
