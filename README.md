@@ -255,6 +255,24 @@ the commit it ran on.
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 36 min 51 s | 61 min 37 s | faa5a70 |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 42 min 32 s | 70 min 47 s | 515d9ab |
 | `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-20 | 49 min 22 s | 87 min 41 s | 399f54c |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-21 | 32 min 4 s | not recorded | 9bd44ed |
+| `taskset -c 0,1 .ci/run`, fresh clone, empty HOME, locked limits beside it, 2026-12-21 | 26 min 53 s | 50 min 17 s | 47172a3 |
+
+The run at 47172a3 added bench slow_clk, six runs in the central spec group, and CLK's
+index of four clock slews. The step times (`make steps`) were 5 s of installs, 3 s of
+layouts, 5 s of extraction, 589 s of characterisation with the views beside 218 s of place
+and route, 427 s for `signoff run signoff/central.toml` (drc 63 s, abutment 76 s, routed
+113 s, arcs 162 s, faults 82 s, and the logic and spec groups 286 and 343 s side by side),
+257 s for `signoff run signoff/syncgen.toml` (spec 244 s), 9 s of datasheets beside 4 s of
+block page, and 312 s of pytest for 847 tests on two workers. The slowest tests were
+test_block_pulse_width_against_the_cell (58.5 s), the two second runs of the pulse
+shrinker's leakage (41.0 and 33.4 s), the dff's leakage second run (23.9 s), the second runs
+of the shrinker's pulse and the dff's clk-to-Q at 1 ps (19.6 and 15.7 s) and four stand-in
+runs of the div2_400 and glitch_dff decks (12 to 17 s each). The machine's other six cores
+had light work meanwhile. The run is 1 min 53 s over the 25 minutes that architecture Sect. 6
+wants before a library cell joins, and `signoff/pending` holds that. The run at 9bd44ed,
+before the pulse shrinker's bench went to a TMAX of 20 ps, took 32 min 4 s; its core time was
+not recorded.
 
 The run at 399f54c added the block's bench on its extracted layout at three corners and at
 ss and -40 C, the Icarus Table 4.2 test, the decoder fault and the block page. signoff
