@@ -15,8 +15,8 @@ module oc_pshrink_1 (A, Y);
 	wire a_late, a_d;
 
 	// An A pulse shorter than the delay never reaches a_d, so Y then follows A, as the
-	// cell's RC node never reaches the squaring inverter's threshold. An unknown a_d at
-	// power-up is read as 0, the RC node at rest.
+	// cell's RC node never reaches the squaring inverter's threshold. An unknown A is read
+	// as 0, so Y stays 0, and an unknown a_d at power-up is read as 0, the RC node at rest.
 	assign #(LEAD) a_late = A;
 	assign #(LEAD + WIDTH) a_d = A;
 	assign Y = (a_late === 1'b1) && (a_d !== 1'b1);

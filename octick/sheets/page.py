@@ -31,6 +31,7 @@ class Sheet:
     items: tuple
     reset: str | None = None
     characterised: bool = True
+    loads: str = ""     # drivers and loads of the benches, under the sign-off figures
 
 
 SHEETS = {
@@ -43,6 +44,8 @@ SHEETS = {
                  "frequency given below.",
         pins={"D": "data", "CLK": "clock, rising edge", "Q": "data output",
               "VDD": "supply", "VSS": "ground"},
+        loads="Bench glitch_dff loads Q with the D pin of one sg13g2_dfrbpq_1, bench slow_clk "
+              "with 1 fF and bench energy_400 with one sg13g2_inv_1.",
         items=(Item("lowest working frequency", row="dff_fmin", worst="highest"),
                Item("energy per cycle at 400 MHz", figure="energy_400.dff_fj"),
                Item("held Q, largest excursion", row="dff_hold_glitch"),
@@ -61,6 +64,8 @@ SHEETS = {
         pins={"D": "data", "CLK": "clock, rising edge", "RESET_B": "reset, active low",
               "Q": "data output", "VDD": "supply", "VSS": "ground"},
         reset="RESET_B",
+        loads="Bench glitch_dffr loads Q with the D pin of one sg13g2_dfrbpq_1, bench slow_clk "
+              "with 1 fF and bench energy_400 with one sg13g2_inv_1.",
         items=(Item("lowest working frequency", row="dffr_fmin", worst="highest"),
                Item("energy per cycle at 400 MHz", figure="energy_400.dffr_fj"),
                Item("held Q, largest excursion", row="dffr_hold_glitch"),
@@ -77,6 +82,10 @@ SHEETS = {
                  "running above the lowest working frequency given below.",
         pins={"CLK": "clock, rising edge", "Q": "clock divided by two",
               "VDD": "supply", "VSS": "ground"},
+        loads="Benches div2_fmax and div2_400 drive CLK from a sg13g2_inv_1 and load Q with the "
+              "CLK pin of one sg13g2_dfrbpq_1. In div2_fmax a clock counts as divided when Q "
+              "rises through VDD/2 four times in eight cycles and swings below 10 % and above "
+              "90 % of VDD. Benches energy_400 and slow_clk load Q with one sg13g2_inv_1.",
         items=(Item("lowest working frequency", row="div2_fmin", worst="highest"),
                Item("highest dividing frequency", row="div2_fmax"),
                Item("energy per cycle at 400 MHz", figure="energy_400.div2_fj"),
@@ -89,11 +98,15 @@ SHEETS = {
                  "falling edge, as long as A stays high for longer than T_pw. The cell "
                  "computes Y = A AND NOT A_d, where A_d is A delayed through {resistors} rppd segments "
                  "into a gate capacitance and squared by an inverter. Y is 0 in every static "
-                 "input state, so the cell has no Liberty view, and its figures come from the "
-                 "bench pshrink instead of the characterisation.",
+                 "input state. The Liberty gives the two arcs from A rising, and the pulse "
+                 "width is judged by the bench pshrink.",
         pins={"A": "input, a pulse starts on its rising edge", "Y": "pulse output",
               "VDD": "supply", "VSS": "ground"},
         characterised=False,
+        loads="Bench pshrink drives A from a sg13g2_buf_1 and loads Y with one sg13g2_inv_2. "
+              "The lead grows with Y's load as the Liberty's arc from A to Y rising gives it. "
+              "Bench energy_400 drives A from an ideal source and loads Y with one "
+              "sg13g2_inv_1.",
         items=(Item("pulse width T_pw", row="pshrink_tpw"),
                Item("lead of Y's rising edge over A's", row="pshrink_lead"),
                Item("missing or extra pulses", row="pshrink_count"),
@@ -361,7 +374,8 @@ def text(sheet, inputs):
 
     out += ["", "## Sign-off figures", "",
             f"From the benches of the last `signoff run {shown(inputs.config)}` on the "
-            f"extracted layout ({shown(inputs.values.path)}).", ""]
+            f"extracted layout ({shown(inputs.values.path)})."
+            + (f" {sheet.loads}" if sheet.loads else ""), ""]
     out += signoff_lines(sheet, inputs.values, inputs.spec_rows, shown(inputs.config),
                          inputs.allow_missing)
 

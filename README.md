@@ -42,15 +42,19 @@ gives the reason. The benches on the extracted layout (`signoff run signoff/cent
   oc_tspc_dffr_1 / oc_tspc_div2_1, all at ff and 125 C (limit 40 MHz at every corner at 25 C
   and 125 C). A flip-flop parked with CLK high and D dropped loses a stored 1 first. The
   1 MHz stretch row of oc_tspc_dff_1 is missed at ff and 125 C.
-- oc_tspc_div2_1 divides up to 4.8 / 2.4 / 5.6 GHz at tt / ss / ff (limit 1.2 GHz; 5.6 GHz
-  is the top of the bench's list, and the 4.0 GHz stretch row is missed at ss).
+- oc_tspc_div2_1 divides up to 4.8 / 2.4 / 5.6 GHz at tt / ss / ff (limit 1.2 GHz). 5.6 GHz
+  is the top of the bench's list, and the 4.0 GHz stretch row is missed at ss. Q drives the
+  CLK pin of one sg13g2_dfrbpq_1 there, and a clock counts as divided when Q rises through
+  VDD/2 four times in eight cycles and swings below 10 % and above 90 % of VDD.
 - At 400 MHz and typ a cycle takes 9.4 / 9.9 / 10.3 fJ for oc_tspc_dff_1 (D toggling every
   cycle) / oc_tspc_dffr_1 / oc_tspc_div2_1, and oc_pshrink_1 takes 49.3 fJ a 2.5 ns cycle
-  with the block's input.
-- oc_pshrink_1 gives T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
+  with the block's input, each output into one sg13g2_inv_1 (bench energy_400).
+- With A from a sg13g2_buf_1 and Y into a sg13g2_inv_2 (bench pshrink), oc_pshrink_1 gives
+  T_pw = 1.181 / 1.321 / 1.135 ns at tt / ss / ff, 1.135 to 1.386 ns at
   -40 and 125 C on each corner's models, and 1.159 to 1.244 ns over 30 mismatch
   samples at tt (limits 0.972 to 1.528 ns). Its lead is at most 0.178 ns (limit 0.278 ns),
-  with no missing or extra pulse. Since its bench runs at a TMAX of 20 ps (2026-12-21), each
+  with no missing or extra pulse. The lead grows with Y's load as the Liberty's arc from A
+  to Y rising gives it. Since its bench runs at a TMAX of 20 ps (2026-12-21), each
   of these lies within 2 ps of the figure above (`docs/benches-speed.md`).
 
 Signal pins are placed for the router's Via1 landing pads (0.29 x 0.21 um, either
@@ -157,7 +161,8 @@ of an s_i above 10 % of VDD. The sign-off run of `make test` (2026-12-21) gave:
 
 At ss and -40 C the longest pulse is 1.363 ns. The energy misses the stretch row, which
 compares the whole block with the monograph's state machine alone. The four shrinkers take
-about 790 fJ of the 1764 fJ at tt. `tests/test_block_figures.py` holds the block's T_pw at tt
+about 790 fJ of the 1764 fJ at tt (4 x 197 fJ in bench energy_400, each Y into one
+sg13g2_inv_1). `tests/test_block_figures.py` holds the block's T_pw at tt
 to the cell alone with the block's load and wire (1.160 to 1.162 ns) within 15 ps, and the
 energy to a hand sum of its parts (1337 fJ at tt) within a factor of 1.5.
 

@@ -79,7 +79,7 @@ open item of `signoff/pending`.
 | input waveform | a straight ramp from rail to rail, lasting transition / 0.6; each edge is a ramp of its own in series, so a pulse shorter than its ramps is a triangle |
 | transition | 20 % to 80 % of VDD, rise and fall alike |
 | delay | 50 % of the input to 50 % of the output |
-| load | a capacitor from the output to VSS; 4 fF in the constraint searches |
+| load | a capacitor from the output to VSS, 1 fF in the constraint searches |
 | setup, recovery | the shortest lead of D (RESET_B rising) before the clock edge at which Q reaches the new level within 1.1 times the clk-to-Q of a long lead, and ends within 10 % of VDD of it |
 | hold | the shortest lag of D after the clock edge at which Q keeps the old level within 10 % of VDD, or, from the other level, reaches it as a setup does; the longer of the two |
 | removal | the shortest lag of RESET_B rising after the clock edge at which Q stays within 10 % of VDD of 0 |

@@ -26,7 +26,7 @@ The block makes the four synchronisation pulses of a four-phase adiabatic test b
 
 The block is block/rtl/oc_syncgen.v, synthesised onto our cells and the kit's.
 
-- Counter. c0 is an oc_tspc_div2_1, and c1 an oc_tspc_dff_1 whose D is c1 XOR c0 (sg13g2_xor2_1). Neither has a reset, so the counter starts in whatever state it powers up in and steps through Table 4.2 from there.
+- Counter. c0 is an oc_tspc_div2_1, and c1 an oc_tspc_dff_1 whose D is c1 XOR c0 (sg13g2_xor2_1). Neither has a reset, so the counter starts in whatever state it powers up in and steps through Table 4.2 from there. A logic simulation must therefore set the counter's state, as block/tb/tb_oc_syncgen.v does. oc_tspc_dff_1's model has no initial state, so c1 otherwise stays unknown, and s0 to s3 stay low and s0n to s3n high instead of showing X, because oc_pshrink_1's model reads an unknown A as 0.
 - Release synchroniser. rst_n clears two oc_tspc_dffr_1 in series at once, and their output rises on the second rising edge of clk after rst_n rises, so the one-hot registers never see a release inside their recovery and removal window.
 - Registered one-hot outputs. Four oc_tspc_dffr_1, cleared by the synchronised reset, load the decode of the counter's next state, so o_i is high while the counter holds state i (o0 in 00, o1 in 01 and so on). The decoder's hazards stay inside the registers.
 - Shrinkers. Four oc_pshrink_1 turn each rising edge of o_i into one pulse of T_pw on s_i.

@@ -3,7 +3,7 @@
 
 Pulse shrinker.
 
-Y makes one pulse of width T_pw at each rising edge of A and none at a falling edge, as long as A stays high for longer than T_pw. The cell computes Y = A AND NOT A_d, where A_d is A delayed through 10 rppd segments into a gate capacitance and squared by an inverter. Y is 0 in every static input state, so the cell has no Liberty view, and its figures come from the bench pshrink instead of the characterisation.
+Y makes one pulse of width T_pw at each rising edge of A and none at a falling edge, as long as A stays high for longer than T_pw. The cell computes Y = A AND NOT A_d, where A_d is A delayed through 10 rppd segments into a gate capacitance and squared by an inverter. Y is 0 in every static input state. The Liberty gives the two arcs from A rising, and the pulse width is judged by the bench pshrink.
 
 ## Ports
 
@@ -22,7 +22,7 @@ ngspice run `build/sheets/oc_pshrink_1/oc_pshrink_1.sp` on build/extracted/oc_ps
 
 ## Sign-off figures
 
-From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv).
+From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv). Bench pshrink drives A from a sg13g2_buf_1 and loads Y with one sg13g2_inv_2. The lead grows with Y's load as the Liberty's arc from A to Y rising gives it. Bench energy_400 drives A from an ideal source and loads Y with one sg13g2_inv_1.
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|

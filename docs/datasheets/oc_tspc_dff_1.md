@@ -42,7 +42,7 @@ From `make char` (build/char/CORNER/oc_tspc_dff_1.json), the values that the Lib
 
 ## Sign-off figures
 
-From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv).
+From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv). Bench glitch_dff loads Q with the D pin of one sg13g2_dfrbpq_1, bench slow_clk with 1 fF and bench energy_400 with one sg13g2_inv_1.
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|

@@ -36,7 +36,7 @@ From `make char` (build/char/CORNER/oc_tspc_div2_1.json), the values that the Li
 
 ## Sign-off figures
 
-From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv).
+From the benches of the last `signoff run signoff/central.toml` on the extracted layout (build/signoff/central/spec/values.csv). Benches div2_fmax and div2_400 drive CLK from a sg13g2_inv_1 and load Q with the CLK pin of one sg13g2_dfrbpq_1. In div2_fmax a clock counts as divided when Q rises through VDD/2 four times in eight cycles and swings below 10 % and above 90 % of VDD. Benches energy_400 and slow_clk load Q with one sg13g2_inv_1.
 
 | figure | row | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
