@@ -3,6 +3,7 @@ import subprocess
 import tomllib
 
 import pytest
+from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT, ValuesError, read_values
 
@@ -437,11 +438,11 @@ SLOW_ROWS = {"div2_errors": "standin_slow_div2_errors",
              "dff_volts": "standin_slow_dff_volts", "dffr_volts_hold0": "standin_slow_dffr_hold0",
              "dffr_volts_hold1": "standin_slow_dffr_hold1", "dffr_volts": "standin_slow_dffr_volts"}
 SLOW_HOLD0, SLOW_HOLD1 = 5, 25
+SLOW_TCLK = float(re.search(r"^\.param tclk=([0-9.]+)n$", SLOW_DECK.read_text(), re.M).group(1))
 
 
 def slow_edge(k):
-    tclk = float(re.search(r"^\.param tclk=([0-9.]+)n$", SLOW_DECK.read_text(), re.M).group(1))
-    return 0.5 + tclk / 0.6 / 2 + 2.5 * k
+    return 0.5 + SLOW_TCLK / 0.6 / 2 + 2.5 * k
 
 
 def slow_flop(header, bumps=(), captures=True):
@@ -490,12 +491,10 @@ def test_slow_clk_stuck_divider_and_no_capture(tmp_path):
 
 
 def test_slow_clk_runs_at_the_liberty_max_transition():
-    deck = float(re.search(r"^\.param tclk=([0-9.]+)n$", SLOW_DECK.read_text(), re.M).group(1))
     found = {}
     for lib in sorted((ROOT / "lib").glob("oc_central_*.lib")):
-        text = lib.read_text()
+        library = parse_liberty(lib.read_text())
         for cell in ("oc_tspc_dff_1", "oc_tspc_dffr_1", "oc_tspc_div2_1"):
-            body = text[text.index(f"cell ({cell})"):]
-            pin = body[body.index("pin (CLK)"):]
-            found[lib.name, cell] = float(re.search(r"max_transition : ([0-9.]+)", pin).group(1))
-    assert len(found) == 9 and set(found.values()) == {deck}, found
+            clk = library.get_group("cell", cell).get_group("pin", "CLK")
+            found[lib.name, cell] = float(clk["max_transition"])
+    assert len(found) == 9 and set(found.values()) == {SLOW_TCLK}, found

@@ -276,8 +276,8 @@ of the shrinker's pulse and the dff's clk-to-Q at 1 ps (19.6 and 15.7 s) and fou
 runs of the div2_400 and glitch_dff decks (12 to 17 s each). The machine's other six cores
 had light work meanwhile. The run is 1 min 53 s over the 25 minutes that architecture Sect. 6
 wants before a library cell joins, and `signoff/pending` holds that. The run at 9bd44ed,
-before the pulse shrinker's bench went to a TMAX of 20 ps, took 32 min 4 s; its core time was
-not recorded.
+before the pulse shrinker's bench went to a TMAX of 20 ps, took 32 min 4 s, and its core time
+was not recorded.
 
 The run at 399f54c added the block's bench on its extracted layout at three corners and at
 ss and -40 C, the Icarus Table 4.2 test, the decoder fault and the block page. signoff
